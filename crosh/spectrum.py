@@ -1,0 +1,121 @@
+# ------------------------------------------------------------------------------
+# spectrum.py   SFDR and THD of a coherent held record
+# ------------------------------------------------------------------------------
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+POINTS = 128
+HARMONICS = 10
+
+
+class RecordError(ValueError):
+    pass
+
+
+def fold(bin_index, points):
+    """Alias a bin of a real record into 0 .. points/2."""
+    bin_index %= points
+    return min(bin_index, points - bin_index)
+
+
+def analyse(samples, points=POINTS, fundamental=None):
+    """SFDR, THD, worst spur and fundamental of one coherent record, rectangular window."""
+    record = np.asarray(samples, dtype=float)
+    if record.ndim != 1:
+        raise RecordError("record must be one column of samples")
+    if record.size != points:
+        raise RecordError(f"record holds {record.size} samples, not {points}")
+    if not np.all(np.isfinite(record)):
+        raise RecordError("record holds a value that is not finite")
+
+    spectrum = np.fft.rfft(record - record.mean())
+    power = np.abs(spectrum) ** 2
+    power[0] = 0.0
+    if fundamental is None:
+        fundamental = int(np.argmax(power))
+    if not 0 < fundamental < points // 2:
+        raise RecordError(f"fundamental bin {fundamental} is out of range")
+    if np.gcd(fundamental, points) != 1:
+        raise RecordError(f"bin {fundamental} is not coprime with {points} points")
+
+    carrier = power[fundamental]
+    if carrier <= 0.0:
+        raise RecordError("record has no signal")
+
+    spurs = power.copy()
+    spurs[fundamental] = 0.0
+    spur_bin = int(np.argmax(spurs))
+    spur = spurs[spur_bin]
+
+    harmonic_bins = {fold(order * fundamental, points) for order in range(2, HARMONICS + 1)}
+    harmonic_bins.discard(0)
+    harmonic_bins.discard(fundamental)
+    distortion = sum(power[index] for index in harmonic_bins)
+
+    # full-scale sine of amplitude A gives |X[k]| = A N / 2
+    scale = 2.0 / points
+    return {
+        "sfdr_db": 10.0 * np.log10(carrier / spur) if spur > 0.0 else float("inf"),
+        "thd_db": 10.0 * np.log10(distortion / carrier) if distortion > 0.0 else float("-inf"),
+        "spur_bin": spur_bin,
+        "fundamental_bin": fundamental,
+        "amplitude": scale * np.sqrt(carrier),
+        "phase_deg": float(np.degrees(np.angle(spectrum[fundamental]))),
+    }
+
+
+def read_record(path):
+    """Held samples as wrdata writes them: one 'time value' pair a line, evenly spaced."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RecordError(f"no record at {path}")
+    times = []
+    values = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise RecordError(f"{path}:{number}: expected 'time value', read {line!r}")
+        try:
+            times.append(float(fields[0]))
+            values.append(float(fields[1]))
+        except ValueError as error:
+            raise RecordError(f"{path}:{number}: {error}") from None
+
+    if len(times) > 1:
+        steps = np.diff(times)
+        if np.any(steps <= 0) or np.ptp(steps) > 1e-3 * np.mean(steps):
+            raise RecordError(f"{path}: samples are not evenly spaced in time")
+    return np.array(values)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="SFDR of a coherent held record")
+    parser.add_argument("record", help="wrdata file; relative paths are taken in $SIGNOFF_DIR when set")
+    parser.add_argument("--points", type=int, default=POINTS)
+    arguments = parser.parse_args(argv)
+
+    path = pathlib.Path(arguments.record)
+    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
+        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / path
+    try:
+        result = analyse(read_record(path), points=arguments.points)
+    except RecordError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+
+    print(f"sfdr_db = {result['sfdr_db']:.3f}")
+    print(f"thd_db = {result['thd_db']:.3f}")
+    print(f"spur_bin = {result['spur_bin']}")
+    print(f"fundamental_bin = {result['fundamental_bin']}")
+    print(f"amplitude_mv = {1e3 * result['amplitude']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
