@@ -23,6 +23,8 @@ HOLD_READ = 400e-9        # s after the hold edge
 DROOP_TIME = 1e-6         # s
 NOISE_FLOOR = 1e3         # Hz, lower end of the noise integral
 NOISE_CEILING = 100e6     # Hz, upper end of the noise integral
+OXIDE = 3.9 * 8.854e-12 / 4.148e-9   # F/m2, kit toxe of the 1.8 V devices
+AVT_SWITCH = 3.356 * math.sqrt(2)    # mV um, two nfet_01v8 devices
 
 
 def thermal_voltage(temp_c):
@@ -162,6 +164,13 @@ def offset_terms(design, pedestal_mismatch=0.0):
     return {"pair": pair, "tails": tails, "loads": loads, "switches": pedestal_mismatch}
 
 
+def pedestal_mismatch(switch_w, switch_l, c_hold):
+    """Differential pedestal from the two switches' V_T mismatch, half the channel charge to C_H."""
+    area = switch_w * switch_l
+    vt_sigma = AVT_SWITCH * 1e-3 / math.sqrt(area * 1e12)
+    return OXIDE * area * vt_sigma / 2 / c_hold
+
+
 def settle_residual(step, tau, time=SETTLE_TIME):
     return step * math.exp(-time / tau)
 
@@ -197,7 +206,8 @@ def report(corner_name):
     c_out = output_capacitance(design)
     tau = design["r_l"] * c_out
     half = design["r_s"] / 2
-    gain = design["r_l"] / (half + 1 / design["gm_pair"])
+    gm = design["gm_pair"]
+    gain = gm * design["r_l"] / (1 + design["slope_n"] * gm * half)
 
     lines.append(f"corner {corner_name}: {corner['process']}, {corner['vdd']:g} V, {temp:g} C")
     lines.append("")
@@ -223,7 +233,7 @@ def report(corner_name):
 
     lines.append("")
     lines.append("offset (sigma, mV)")
-    terms = offset_terms(design)
+    terms = offset_terms(design, pedestal_mismatch(switch["switch_w"], switch["switch_l"], c_hold))
     for name, value in terms.items():
         row(f"  {name}", 1e3 * value, "mV")
     row("  total", 1e3 * math.sqrt(sum(v**2 for v in terms.values())), "mV", f"limit {bounds['offset']['max']:g}")
@@ -235,7 +245,7 @@ def report(corner_name):
 
     lines.append("")
     lines.append("settling and droop")
-    row("  gain", gain, "")
+    row("  gain, with body effect", gain, "")
     row("  output time constant", 1e9 * tau, "ns")
     row("  step residual", 1e3 * settle_residual(FULL_SCALE, tau), "mV", f"limit {bounds['settling']['max']:g}")
     row("  droop per pA of leakage difference", 1e3 * droop(1e-12, c_hold), "mV", f"limit {bounds['droop']['max']:g}")

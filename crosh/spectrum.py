@@ -4,6 +4,7 @@
 import argparse
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -94,18 +95,31 @@ def read_record(path):
     return np.array(values)
 
 
+def read_elapsed(path):
+    """Seconds from ngspice's 'Total elapsed time' line."""
+    found = re.search(r"^Total elapsed time \(seconds\) = *([0-9.eE+-]+)", path.read_text(), re.MULTILINE)
+    if not found:
+        raise RecordError(f"{path}: no elapsed time")
+    return float(found.group(1))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SFDR of a coherent held record")
     parser.add_argument("record", help="wrdata file; relative paths are taken in $SIGNOFF_DIR when set")
     parser.add_argument("--points", type=int, default=POINTS)
+    parser.add_argument("--rusage", help="output of the deck's 'rusage totaltime'")
     arguments = parser.parse_args(argv)
 
-    path = pathlib.Path(arguments.record)
-    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / path
+    def locate(name):
+        path = pathlib.Path(name)
+        if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
+            path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / path
+        return path
+
     try:
-        result = analyse(read_record(path), points=arguments.points)
-    except RecordError as error:
+        result = analyse(read_record(locate(arguments.record)), points=arguments.points)
+        elapsed = read_elapsed(locate(arguments.rusage)) if arguments.rusage else None
+    except (RecordError, OSError) as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
 
@@ -114,6 +128,8 @@ def main(argv=None):
     print(f"spur_bin = {result['spur_bin']}")
     print(f"fundamental_bin = {result['fundamental_bin']}")
     print(f"amplitude_mv = {1e3 * result['amplitude']:.4f}")
+    if elapsed is not None:
+        print(f"run_time_s = {elapsed:.1f}")
     return 0
 
 

@@ -125,3 +125,9 @@ def test_settling_residual():
 
 def test_droop_of_one_picoampere():
     assert budget.droop(1e-12, 2e-12) == pytest.approx(0.5e-6)
+
+
+def test_pedestal_mismatch_of_a_small_switch():
+    oxide = 3.9 * 8.854e-12 / 4.148e-9
+    expected = oxide * 0.6e-12 * (3.356e-3 * math.sqrt(2) / math.sqrt(0.6)) / 4e-12
+    assert budget.pedestal_mismatch(4e-6, 0.15e-6, 2e-12) == pytest.approx(expected, rel=1e-6)

@@ -134,3 +134,20 @@ def test_command_on_truncated_record_prints_nothing(tmp_path, monkeypatch, capsy
 def test_command_on_garbled_record_prints_nothing(capsys):
     assert spectrum.main([str(CASES / "garbled_record.txt")]) == 1
     assert "sfdr_db" not in capsys.readouterr().out
+
+
+def test_command_prints_run_time(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "held.txt", tone())
+    (tmp_path / "rusage.txt").write_text("Total elapsed time (seconds) = 85.254 \n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert spectrum.main(["held.txt", "--rusage", "rusage.txt"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["run_time_s"]) == pytest.approx(85.3)
+
+
+def test_command_without_run_time_prints_nothing(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "held.txt", tone())
+    (tmp_path / "rusage.txt").write_text("Total analysis time (seconds) = 85.2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert spectrum.main(["held.txt", "--rusage", "rusage.txt"]) == 1
+    assert "sfdr_db" not in capsys.readouterr().out
