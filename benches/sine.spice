@@ -53,6 +53,6 @@ settype time sample_time
 setscale sample_time
 let held = {$lin}.held
 wrdata held.txt held
-rusage totaltime > rusage.txt
+rusage everything > rusage.txt
 .endc
 .end

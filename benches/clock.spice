@@ -1,0 +1,99 @@
+CROSH clock generator non-overlap bench
+* ------------------------------------------------------------------------------
+* clock.spice   Clock generator gap, delay and power
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+* switches, and the clock generator alone for its current
+Vdd       vdd        0          {vdd}
+Vclkgen   vdd_clkgen 0          {vdd}
+
+* ------------------------------------------------------------------------------
+* Clock and power-down
+* ------------------------------------------------------------------------------
+
+* 1 MHz, 50 %, hold edges at 0.75 us + n us
+Vclk      clk_source 0          PULSE(0 {vdd} 0.25u 200p 200p 0.4998u 1u)
+Rclk      clk_source clk        100
+Vpd       pd_source  0          0
+Rpd       pd_source  pd         100
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+
+Xclkgen   clk pd trk trk_b hld hld_b vdd_clkgen 0 crosh_clkgen
+
+* ------------------------------------------------------------------------------
+* Load: both input switches on their hold capacitors
+* ------------------------------------------------------------------------------
+
+* trk_b and hld_b have no load because the switches take only trk and hld
+Vinput    input_source 0          0.9
+Rinput_p  input_source in_p       500
+Rinput_n  input_source in_n       500
+Xswitch_p in_p         hold_p     trk  hld  vdd  0  crosh_bootsw
+Xswitch_n in_n         hold_n     trk  hld  vdd  0  crosh_bootsw
+Xhold_p   hold_p       0          sky130_fd_pr__cap_mim_m3_1  w=32 l=32
+Xhold_n   hold_n       0          sky130_fd_pr__cap_mim_m3_1  w=32 l=32
+
+* routing to both switches, as estimated in the top cell
+Cwire_trk trk          0          15f
+Cwire_hld hld          0          15f
+
+* ------------------------------------------------------------------------------
+* Measurements
+* ------------------------------------------------------------------------------
+
+.control
+save v(clk) v(trk) v(hld) v(vdd) i(Vclkgen)
+
+* The step is held to 0.1 ns because meas interpolates crossings linearly
+* between points, and a coarser step reads the gap high.
+tran 0.1n 4.3u
+
+* A failed meas keeps the sentinel below, so its figure is never printed.
+let vhalf = v(vdd)[0]/2
+let t_clk_fall = -1
+let t_trk_fall = -1
+let t_hld_rise = -1
+let t_hld_fall = -1
+let t_trk_rise = -1
+let i_clkgen = 1
+
+* last full cycle
+meas tran t_clk_fall when v(clk)=$&vhalf fall=1 td=3.7u
+meas tran t_trk_fall when v(trk)=$&vhalf fall=1 td=3.7u
+meas tran t_hld_rise when v(hld)=$&vhalf rise=1 td=3.7u
+meas tran t_hld_fall when v(hld)=$&vhalf fall=1 td=4.2u
+meas tran t_trk_rise when v(trk)=$&vhalf rise=1 td=4.2u
+meas tran i_clkgen avg i(Vclkgen) from=2.25u to=4.25u
+
+* figures
+if (t_clk_fall > 0) & (t_trk_fall > 0) & (t_hld_rise > 0)
+  let gap_hold_ns = (t_hld_rise - t_trk_fall)*1e9
+  let delay_ns = (t_hld_rise - t_clk_fall)*1e9
+  echo "gap_hold_ns = $&gap_hold_ns"
+  echo "delay_ns = $&delay_ns"
+end
+if (t_hld_fall > 0) & (t_trk_rise > 0)
+  let gap_track_ns = (t_trk_rise - t_hld_fall)*1e9
+  echo "gap_track_ns = $&gap_track_ns"
+end
+if (t_trk_fall > 0) & (t_hld_rise > 0) & (t_hld_fall > 0) & (t_trk_rise > 0)
+  let gap_ns = gap_hold_ns
+  if gap_track_ns < gap_hold_ns
+    let gap_ns = gap_track_ns
+  end
+  echo "gap_ns = $&gap_ns"
+end
+if i_clkgen < 0
+  let clkgen_power_uw = -i_clkgen*v(vdd)[0]*1e6
+  echo "clkgen_power_uw = $&clkgen_power_uw"
+end
+.endc
+
+.end

@@ -1,0 +1,17 @@
+# crosh_bootsw: boosted gate against the substrate
+
+## 1. Run
+
+`signoff sim signoff/crosh.toml switch` at the four corners, with every NMOS body on vss. Counting every pair of the four terminals of every device, the switch bench found the boosted gate net 2.64 V to 2.90 V above the body of the switch and of the devices on that net, and stress_margin_mv read between -814 and -916.
+
+## 2. Cause
+
+With the body on vss, the gate of the switch, the bottom-plate follower and the pass-gate follower reach vin + vdd against their own body in track. The channel shields the oxide while it is inverted, but the terminal pair still sees more than vdd + 0.1 V, and so do the drain junctions of the protection device.
+
+## 3. Fix
+
+The switch, the bottom-plate follower, the pass-gate follower, the protection device and the lower pull-down device sit in one isolated p-well tied to the bottom plate, which follows vin in track and vss in hold. Their gates and drains then stay within the boost of their body. The switch also loses its body effect in track, so R_on fell from 146 to 128 ohm at tt and stays within 2 ohm across the input range.
+
+Two edge kicks then set the margin. The well's swing at the track edge coupled through the junctions onto the pull-down node, which a 2 um restoring PMOS now holds near vdd. The rising trk edge coupled through the gate-drain overlap of the pass-gate drivers and lifted pass_gate 0.13 V above vdd at ss_cold, which a 9 fF MIM capacitor from pass_gate to vdd now holds to about 50 mV. The same bench then printed stress_margin_mv of 60.5 (tt), 50.1 (ss_hot), 32.7 (ss_cold) and 61.1 (ff).
+
+The switch table in crosh/sizing/tables was taken with the body on vss, so the R_on that crosh/sizing/bootsw.py expects is now pessimistic. The p-well and its deep n-well add a junction capacitance on the bottom plate that the schematic does not model yet.
