@@ -2,13 +2,18 @@
 # runtimes.py   Wall time of each bench run of a sign-off
 # ------------------------------------------------------------------------------
 import pathlib
+import re
 import sys
+
+
+def natural(path):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", str(path))]
 
 
 def runs(folder):
     """Seconds from each run's deck being written to its log's last line."""
     spec = pathlib.Path(folder) / "spec"
-    for deck in sorted(spec.rglob("run.sp")):
+    for deck in sorted(spec.rglob("run.sp"), key=natural):
         log = deck.with_name("run.log")
         if log.is_file():
             parts = deck.parent.relative_to(spec).parts
