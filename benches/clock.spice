@@ -88,7 +88,12 @@ if (t_trk_fall > 0) & (t_hld_rise > 0) & (t_hld_fall > 0) & (t_trk_rise > 0)
   if gap_track_ns < gap_hold_ns
     let gap_ns = gap_track_ns
   end
+  let gap_max_ns = gap_hold_ns
+  if gap_track_ns > gap_hold_ns
+    let gap_max_ns = gap_track_ns
+  end
   echo "gap_ns = $&gap_ns"
+  echo "gap_max_ns = $&gap_max_ns"
 end
 if i_clkgen < 0
   let clkgen_power_uw = -i_clkgen*v(vdd)[0]*1e6
