@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing budget sim test check clean
+.PHONY: all tables sizing budget sim plots test check clean
 
 all: sizing budget
 
@@ -26,6 +26,10 @@ budget:
 
 sim:
 	$(SIGNOFF) sim signoff/crosh.toml sine --corner tt
+
+# spectrum plot of the last sign-off run at tt
+plots:
+	$(PYTHON) -m crosh.plots build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, schematic"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -30,7 +30,7 @@ Cadcn     voutn    0       150f
 
 Xdut      vinp vinn voutp voutn clk pd ibias vdd vss crosh_th
 
-.option reltol=1e-4
+.option reltol=1e-5
 .control
 save vdd voutp voutn ibias i(vdd)
 tran 1n 13.1u 0 1n

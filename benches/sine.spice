@@ -27,7 +27,8 @@ Cadcn     voutn    0       150f
 
 Xdut      vinp vinn voutp voutn clk pd ibias vdd vss crosh_th
 
-.option reltol=1e-4
+* At reltol 1e-4 the simulator's own error read as a third harmonic near -66 dBc
+.option reltol=1e-6
 .control
 set wr_singlescale
 save voutp voutn

@@ -27,7 +27,7 @@ Cadcn     voutn    0       150f
 
 Xdut      vinp vinn voutp voutn clk pd ibias vdd vss crosh_th
 
-.option reltol=1e-4
+.option reltol=1e-5
 .control
 save voutp voutn
 tran 1n 9.1u 0 1n

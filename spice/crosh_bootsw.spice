@@ -11,12 +11,12 @@
 
 * Sampling switch
 * W: smallest whose estimated R_on stays under 300 ohm at ss_hot, the worst corner
-xswitch  vin        gate       vout      bottom  sky130_fd_pr__nfet_01v8  w=6.5  l=0.15
-+ ad=1.885  as=1.885  pd=13.58  ps=13.58
+xswitch  vin        gate       vout      bottom  sky130_fd_pr__nfet_01v8  w=5    l=0.15
++ ad=1.45   as=1.45   pd=10.58  ps=10.58
 
 * Boost capacitor
-* 167 fF: nine times the estimated gate-net load, so about 90 % of vdd reaches the gate
-xboost   top        bottom     sky130_fd_pr__cap_mim_m3_1  w=9  l=9
+* 150 fF: nine times the estimated gate-net load, so about 90 % of vdd reaches the gate
+xboost   top        bottom     sky130_fd_pr__cap_mim_m3_1  w=8.5  l=8.5
 
 * Bottom plate
 * follow: charges the plate's series load (about 15 fF) in a few ns

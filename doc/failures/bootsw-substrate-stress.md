@@ -14,4 +14,6 @@ The switch, the bottom-plate follower, the pass-gate follower, the protection de
 
 Two edge kicks then set the margin. The well's swing at the track edge coupled through the junctions onto the pull-down node, which a 2 um restoring PMOS now holds near vdd. The rising trk edge coupled through the gate-drain overlap of the pass-gate drivers and lifted pass_gate 0.13 V above vdd at ss_cold, which a 9 fF MIM capacitor from pass_gate to vdd now holds to about 50 mV. The same bench then printed stress_margin_mv of 60.5 (tt), 50.1 (ss_hot), 32.7 (ss_cold) and 61.1 (ff).
 
-The switch table in crosh/sizing/tables was taken with the body on vss, so the R_on that crosh/sizing/bootsw.py expects is now pessimistic. The p-well and its deep n-well add a junction capacitance on the bottom plate that the schematic does not model yet.
+The switch table was then retaken with the body on the source, as the p-well now holds it in track, and crosh/sizing/bootsw.py chose W = 5 um and C_B = 150 fF in place of 6.5 um and 167 fF. With those sizes the switch bench printed ron_ohm of 171 (tt), 243 (ss_hot), 171 (ss_cold) and 112 (ff), and stress_margin_mv of 60.3, 40.9, 30.4 and 60.1.
+
+The p-well and its deep n-well add a junction capacitance on the bottom plate that the schematic does not model yet.
