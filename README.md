@@ -20,7 +20,7 @@ The four leaf cells are hand-written SPICE subcircuits in spice/, one block a fi
 | Cell | Contents |
 |---|---|
 | crosh_clkgen | Input gating, cross-coupled NOR pair with delay chains, drivers. pd forces hold. |
-| crosh_bootsw | Bootstrapped nfet_01v8 switch (W 6.5 um), 167 fF boost capacitor, devices on the boosted net in an isolated p-well tied to the bottom plate. |
+| crosh_bootsw | Bootstrapped nfet_01v8 switch (W 5 um), 150 fF boost capacitor, devices on the boosted net in an isolated p-well tied to the bottom plate. |
 | crosh_core | Hold capacitors (2 pF each), nfet_01v8_lvt pair (20/1 um), R_S 70 kohm, tails of ten nfet_01v8 units over R_T 7 kohm, loads R_L 40 kohm, C_BW 1.1 pF. |
 | crosh_bias | Diode unit over R_D = 10 R_T at the 1 uA bench current, pd switch between the diode's gate and nbias with a pull-down on nbias. |
 
@@ -30,22 +30,23 @@ The table below gives the figures of the run `signoff run signoff/crosh.toml` (t
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
-| SFDR, 0.4 Vpp differential near Nyquist | at least 48 dB | 65.4 dB | ff | met on the schematic |
-| SFDR at the typical corner | at least 48 dB | 74.3 dB | tt | met on the schematic |
-| Settling error 400 ns after the hold edge | at most 1 mV | 0.38 mV | ss_cold | met on the schematic |
+| SFDR, 0.4 Vpp differential near Nyquist | at least 48 dB | 66.4 dB | ff | met on the schematic |
+| SFDR at the typical corner | at least 48 dB | 72.7 dB | tt | met on the schematic |
+| Settling error 400 ns after the hold edge | at most 1 mV | 0.33 mV | ss_hot | met on the schematic |
 | Input-referred noise, .noise plus 2kT/C (estimate) | at most 200 uV | 178.9 uV | ss_hot | met on the schematic |
-| Hold droop over 1 us, ff at 85 C | at most 0.5 mV | 0.033 mV | ff, 85 C | met on the schematic |
-| Offset sigma, 30 fixed-seed samples | at most 4 mV | 2.46 mV | tt | met on the schematic |
-| Power at 1 MS/s | at most 60 uW | 38.2 uW | tt | met on the schematic |
+| Hold droop over 1 us, ff at 85 C | at most 0.5 mV | 0.030 mV | ff, 85 C | met on the schematic |
+| Offset sigma, 30 fixed-seed samples | at most 4 mV | 2.45 mV | tt | met on the schematic |
+| Power at 1 MS/s | at most 60 uW | 38.3 uW | tt | met on the schematic |
 | Model against transistors on SFDR | at most 3 dB | none | | open, the model is not built |
-| SFDR stretch goal | at least 56 dB | 65.4 dB | ff | met on the schematic (stretch) |
+| SFDR stretch goal | at least 56 dB | 66.4 dB | ff | met on the schematic (stretch) |
 | Non-overlap gap, both switches as load | at least 0.5 ns | 0.95 ns | ff | met on the schematic |
-| Switch on-resistance, full-scale range | at most 300 ohm | 185 ohm | ss_hot | met on the schematic |
-| Switch terminal-pair margin below vdd + 0.1 V | at least 0 mV | 32.7 mV | ss_cold | met on the schematic |
+| Larger non-overlap gap | at most 3 ns | 2.23 ns | ss_hot | met on the schematic |
+| Switch on-resistance, full-scale range | at most 300 ohm | 243 ohm | ss_hot | met on the schematic |
+| Switch terminal-pair margin below vdd + 0.1 V | at least 0 mV | 30.4 mV | ss_cold | met on the schematic |
 | ibias pin margin in power-down | at least 0 mV | 778 mV | ss_hot | met on the schematic |
-| Fourth held sample after pd falls | at most 1 mV | below 1 nV | all | met on the schematic |
+| Fourth held sample after pd falls | at most 1 mV | 0.0077 mV | tt | met on the schematic |
 
-The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The output spectrum of the same run at tt is shown below (doc/sine_spectrum_tt.png, drawn by crosh/plots.py from the held record).
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The sine bench runs at reltol 1e-6 and takes about 3 minutes a corner. The output spectrum of the same run at tt is shown below (doc/sine_spectrum_tt.png, drawn by `make plots` through crosh/plots.py from the held record).
 
 ![Held output spectrum at tt](doc/sine_spectrum_tt.png)
 
