@@ -10,6 +10,7 @@ import numpy as np
 from scipy import integrate, optimize
 
 from crosh import kit
+from crosh.sizing.core import AVT_NFET_DEVICE
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -24,7 +25,7 @@ DROOP_TIME = 1e-6         # s
 NOISE_FLOOR = 1e3         # Hz, lower end of the noise integral
 NOISE_CEILING = 100e6     # Hz, upper end of the noise integral
 OXIDE = 3.9 * 8.854e-12 / 4.148e-9   # F/m2, kit toxe of the 1.8 V devices
-AVT_SWITCH = 3.356 * math.sqrt(2)    # mV um, two nfet_01v8 devices
+AVT_SWITCH = AVT_NFET_DEVICE * math.sqrt(2)   # mV um, two nfet_01v8 devices
 
 
 def thermal_voltage(temp_c):

@@ -107,7 +107,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="SFDR of a coherent held record")
     parser.add_argument("record", help="wrdata file; relative paths are taken in $SIGNOFF_DIR when set")
     parser.add_argument("--points", type=int, default=POINTS)
-    parser.add_argument("--rusage", help="output of the deck's 'rusage totaltime'")
+    parser.add_argument("--rusage", help="output of the deck's 'rusage everything'")
     arguments = parser.parse_args(argv)
 
     def locate(name):
