@@ -8,20 +8,24 @@
 * Diode unit
 * ------------------------------------------------------------------------------
 
-* Same size as one tail unit, for the 1:10 ratio
+* Same size as one tail unit, for the 1:14 ratio
 xmd ibias ibias sd vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* R_D = 10 R_T, built from ten R_T resistors in series so the heads match too
-xrd_0 sd  rd1 vss sky130_fd_pr__res_high_po w=2 l=41.89
-xrd_1 rd1 rd2 vss sky130_fd_pr__res_high_po w=2 l=41.89
-xrd_2 rd2 rd3 vss sky130_fd_pr__res_high_po w=2 l=41.89
-xrd_3 rd3 rd4 vss sky130_fd_pr__res_high_po w=2 l=41.89
-xrd_4 rd4 rd5 vss sky130_fd_pr__res_high_po w=2 l=41.89
-xrd_5 rd5 rd6 vss sky130_fd_pr__res_high_po w=2 l=41.89
-xrd_6 rd6 rd7 vss sky130_fd_pr__res_high_po w=2 l=41.89
-xrd_7 rd7 rd8 vss sky130_fd_pr__res_high_po w=2 l=41.89
-xrd_8 rd8 rd9 vss sky130_fd_pr__res_high_po w=2 l=41.89
-xrd_9 rd9 vss vss sky130_fd_pr__res_high_po w=2 l=41.89
+* R_D = 14 R_T, built from fourteen R_T strips in series so the heads match too
+xrd_0  sd   rd1  vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_1  rd1  rd2  vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_2  rd2  rd3  vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_3  rd3  rd4  vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_4  rd4  rd5  vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_5  rd5  rd6  vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_6  rd6  rd7  vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_7  rd7  rd8  vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_8  rd8  rd9  vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_9  rd9  rd10 vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_10 rd10 rd11 vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_11 rd11 rd12 vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_12 rd12 rd13 vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrd_13 rd13 vss  vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
 
 * ------------------------------------------------------------------------------
 * Power-down

@@ -13,23 +13,30 @@ from crosh.sizing import gmid
 # Targets
 # ------------------------------------------------------------------------------
 
-I_TAIL          = 10e-6     # A per side
-UNITS_PER_TAIL  = 10
+I_TAIL          = 14e-6     # A per side
+UNITS_PER_TAIL  = 14
 I_UNIT          = I_TAIL / UNITS_PER_TAIL
 
+# Current, resistors and C_BW are scaled together from a 10 uA design. gm*R,
+# gain, headroom and tau stay put while the integrated noise falls as 1/C_out.
 PAIR_GM_ID      = 20.0
-PAIR_AREA       = 20.0      # um2, least W*L of M1 and M2
+PAIR_AREA       = 28.0      # um2, least W*L of M1 and M2
+PAIR_HALVES     = 2         # each of M1 and M2 is two instances, for the common centroid
 UNIT_LENGTHS    = (4.0, 2.0) # um, longest first
 UNIT_AREA       = 7.5       # um2, least W*L of one tail unit
 
-R_S_TARGET      = 70e3
-R_L_TARGET      = 40e3
+R_S_TARGET      = 50e3
+R_L_TARGET      = 28.57e3
 C_H_TARGET      = 2.0e-12
-C_BW_TARGET     = 1.1e-12
+C_BW_TARGET     = 1.54e-12
 
-R_S_WIDTH       = 1.0       # um
-R_L_WIDTH       = 2.0
-R_T_WIDTH       = 2.0
+# Kit widths of res_high_po only, the widths that its layout generator draws
+R_S_WIDTH       = 0.69      # um
+R_L_WIDTH       = 2.85
+R_T_WIDTH       = 2.85
+R_S_SEGMENTS    = 4         # in series, each one straight strip
+R_L_SEGMENTS    = 10
+C_H_UNITS       = 4         # MIM units per side, within the kit's 30 um generator
 
 # Largest tail drop first, because it degenerates the tails most
 TAIL_DROPS      = (0.070, 0.065, 0.060, 0.055, 0.050)
@@ -38,7 +45,7 @@ LOW_GATE        = 0.8       # V, the lower hold node at full scale
 FULL_SCALE      = 0.4       # V peak-to-peak differential
 
 GM_R_MIN        = 4.5
-BIAS_RATIO      = 10        # R_D / R_T
+BIAS_RATIO      = UNITS_PER_TAIL   # R_D / R_T
 
 # Kit per-device VT mismatch (mV um), times sqrt(2) for a pair of devices
 AVT_LVT_DEVICE  = 5.456
@@ -69,11 +76,17 @@ def res_high_po(width, length, corner):
     return head + body * (1 + RES_TC1 * delta + RES_TC2 * delta**2)
 
 
-def res_length(target, width, corner):
+def chain(width, length, segments, corner):
+    """Equal res_high_po strips in series, each with its own head."""
+    return segments * res_high_po(width, length, corner)
+
+
+def res_length(target, width, corner, segments=1):
+    """Strip length of a chain of equal segments that reaches the target."""
     low, high = 0.5, 5000.0
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if res_high_po(width, middle, corner) < target:
+        if chain(width, middle, segments, corner) < target:
             low = middle
         else:
             high = middle
@@ -145,7 +158,7 @@ def headroom(corner_name, pair, unit, r_t_length, r_s_length):
     corner = kit.corners()[corner_name]
     lvt = gmid.load("nfet_01v8_lvt", corner_name)
     nfet = gmid.load("nfet_01v8", corner_name)
-    r_s = res_high_po(R_S_WIDTH, r_s_length, corner)
+    r_s = chain(R_S_WIDTH, r_s_length, R_S_SEGMENTS, corner)
     balanced = operating_point(lvt, *pair, I_TAIL)
     low_current = I_TAIL - FULL_SCALE / 2 / (r_s + 2 / balanced["gm"])
     low = operating_point(lvt, *pair, low_current)
@@ -165,8 +178,8 @@ def sizes():
     """Geometry, fixed at tt, with the tail drop set by ss_cold."""
     tt = kit.corners()["tt"]
     pair = pair_size(gmid.load("nfet_01v8_lvt", "tt"))
-    r_s_length = res_length(R_S_TARGET, R_S_WIDTH, tt)
-    r_l_length = res_length(R_L_TARGET, R_L_WIDTH, tt)
+    r_s_length = res_length(R_S_TARGET, R_S_WIDTH, tt, R_S_SEGMENTS)
+    r_l_length = res_length(R_L_TARGET, R_L_WIDTH, tt, R_L_SEGMENTS)
     choices = [(drop, unit_size(length)) for drop in TAIL_DROPS for length in UNIT_LENGTHS]
     for drop, unit in choices:
         r_t_length = res_length(drop / I_TAIL, R_T_WIDTH, tt)
@@ -181,7 +194,7 @@ def sizes():
         "r_s_length": r_s_length,
         "r_l_length": r_l_length,
         "r_t_length": r_t_length,
-        "c_h_side": cap_side(C_H_TARGET, tt),
+        "c_h_side": cap_side(C_H_TARGET / C_H_UNITS, tt),
         "c_bw_side": cap_side(C_BW_TARGET / 2, tt),
         "ss_cold": room,
     }
@@ -200,14 +213,14 @@ def design(corner="tt"):
     pair = operating_point(gmid.load("nfet_01v8_lvt", corner), pair_w, pair_l, I_TAIL)
     unit = operating_point(gmid.load("nfet_01v8", corner), unit_w, unit_l, I_UNIT)
     r_t = res_high_po(R_T_WIDTH, geometry["r_t_length"], settings)
-    load_area = R_L_WIDTH * geometry["r_l_length"]
+    load_area = R_L_WIDTH * geometry["r_l_length"] * R_L_SEGMENTS
     return {
         "i_tail": I_TAIL,
-        "r_s": res_high_po(R_S_WIDTH, geometry["r_s_length"], settings),
-        "r_l": res_high_po(R_L_WIDTH, geometry["r_l_length"], settings),
+        "r_s": chain(R_S_WIDTH, geometry["r_s_length"], R_S_SEGMENTS, settings),
+        "r_l": chain(R_L_WIDTH, geometry["r_l_length"], R_L_SEGMENTS, settings),
         "r_t": r_t,
         "r_d": BIAS_RATIO * r_t,
-        "c_h": cap_mim(geometry["c_h_side"], geometry["c_h_side"], settings),
+        "c_h": C_H_UNITS * cap_mim(geometry["c_h_side"], geometry["c_h_side"], settings),
         "c_bw": 2 * cap_mim(geometry["c_bw_side"], geometry["c_bw_side"], settings),
         "pair_w": pair_w * 1e-6,
         "pair_l": pair_l * 1e-6,
@@ -236,8 +249,8 @@ def figures(corner, resistors=None):
         settings["res"] = resistors
     geometry = sizes()
     point = operating_point(gmid.load("nfet_01v8_lvt", corner), *geometry["pair"], I_TAIL)
-    r_s = res_high_po(R_S_WIDTH, geometry["r_s_length"], settings)
-    r_l = res_high_po(R_L_WIDTH, geometry["r_l_length"], settings)
+    r_s = chain(R_S_WIDTH, geometry["r_s_length"], R_S_SEGMENTS, settings)
+    r_l = chain(R_L_WIDTH, geometry["r_l_length"], R_L_SEGMENTS, settings)
     half = r_s / 2
     gm = point["gm"]
     gmb = point["gmb_gm"] * gm
@@ -266,15 +279,15 @@ def main():
     print("sizes (tt)")
     print(f"  M1, M2      nfet_01v8_lvt  W = {geometry['pair'][0]:6.2f} um  L = {geometry['pair'][1]:5.2f} um")
     print(f"  tail unit   nfet_01v8      W = {geometry['unit'][0]:6.2f} um  L = {geometry['unit'][1]:5.2f} um  x {UNITS_PER_TAIL}")
-    print(f"  R_S         w = {R_S_WIDTH:4.2f} um  l = {geometry['r_s_length']:7.2f} um  "
-          f"{res_high_po(R_S_WIDTH, geometry['r_s_length'], tt) / 1e3:6.2f} kohm")
-    print(f"  R_L         w = {R_L_WIDTH:4.2f} um  l = {geometry['r_l_length']:7.2f} um  "
-          f"{res_high_po(R_L_WIDTH, geometry['r_l_length'], tt) / 1e3:6.2f} kohm")
+    print(f"  R_S         w = {R_S_WIDTH:4.2f} um  l = {geometry['r_s_length']:7.2f} um  x {R_S_SEGMENTS}  "
+          f"{chain(R_S_WIDTH, geometry['r_s_length'], R_S_SEGMENTS, tt) / 1e3:6.2f} kohm")
+    print(f"  R_L         w = {R_L_WIDTH:4.2f} um  l = {geometry['r_l_length']:7.2f} um  x {R_L_SEGMENTS}  "
+          f"{chain(R_L_WIDTH, geometry['r_l_length'], R_L_SEGMENTS, tt) / 1e3:6.2f} kohm")
     print(f"  R_T         w = {R_T_WIDTH:4.2f} um  l = {geometry['r_t_length']:7.2f} um  "
           f"{r_t / 1e3:6.2f} kohm  I_T R_T = {I_TAIL * r_t * 1e3:5.1f} mV")
     print(f"  R_D         {BIAS_RATIO} R_T units in series  {BIAS_RATIO * r_t / 1e3:6.2f} kohm")
-    print(f"  C_H         w = l = {geometry['c_h_side']:6.2f} um  "
-          f"{cap_mim(geometry['c_h_side'], geometry['c_h_side'], tt) * 1e12:5.3f} pF")
+    print(f"  C_H         w = l = {geometry['c_h_side']:6.2f} um  x {C_H_UNITS}  "
+          f"{C_H_UNITS * cap_mim(geometry['c_h_side'], geometry['c_h_side'], tt) * 1e12:5.3f} pF")
     print(f"  C_BW        w = l = {geometry['c_bw_side']:6.2f} um  "
           f"{2 * cap_mim(geometry['c_bw_side'], geometry['c_bw_side'], tt) * 1e12:5.3f} pF in two crossed halves")
 
