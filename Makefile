@@ -2,11 +2,14 @@
 # Makefile   Tables, simulations, tests and sign-off
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+MAGIC    ?= magic
+PDK_ROOT ?= /opt/pdk
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DEVICES  := build/layout
 
-.PHONY: all tables sizing budget sim plots test check clean
+.PHONY: all tables sizing budget sim layout plots test check clean
 
 all: sizing budget
 
@@ -27,15 +30,26 @@ budget:
 sim:
 	$(SIGNOFF) sim signoff/crosh.toml sine --corner tt
 
-# spectrum plot of the last sign-off run at tt
-plots:
+# core layout from the kit's device generators and the placement script
+layout: build/gds/crosh_core.gds
+
+build/gds/crosh_core.gds: layout/crosh_core.py layout/crosh_devices.tcl spice/crosh_core.spice
+	rm -rf $(DEVICES) && mkdir -p $(DEVICES)
+	$(PYTHON) layout/crosh_core.py --devices $(DEVICES)/devices.txt
+	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/crosh_devices.tcl < /dev/null > magic.log 2>&1
+	$(PYTHON) layout/crosh_core.py --build $(DEVICES) --gds $@
+
+# spectrum plot of the last sign-off run at tt, and the drawn core
+plots: layout
 	$(PYTHON) -m crosh.plots build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, schematic"
+	$(PYTHON) layout/plot_core.py build/gds/crosh_core.gds doc/crosh_core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # sign-off fails the target on SIGNOFF FAIL or ERROR
-check: test sizing budget
+check: test sizing budget layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config; status=$$?; \

@@ -110,16 +110,4 @@ xrl_n9  ln9   voutn vss  sky130_fd_pr__res_high_po  w=2.85 l=23.83
 xcbw_p  voutp  voutn  sky130_fd_pr__cap_mim_m3_1  w=19.47 l=19.47
 xcbw_n  voutn  voutp  sky130_fd_pr__cap_mim_m3_1  w=19.47 l=19.47
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-Cwire_holdp holdp vss 3f
-Cwire_holdn holdn vss 3f
-Cwire_sp    sp    vss 5f
-Cwire_sn    sn    vss 5f
-Cwire_voutp voutp vss 8f
-Cwire_voutn voutn vss 8f
-Cwire_nbias nbias vss 10f
-
 .ends crosh_core

@@ -1,0 +1,395 @@
+# ------------------------------------------------------------------------------
+# crosh_core.py   Placement and wiring of the drawn core
+# ------------------------------------------------------------------------------
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+import gdstk
+
+GRID = 0.005
+
+LAYER = {
+    "tap":   (65, 44), "licon": (66, 44), "psdm": (94, 20),
+    "li1":   (67, 20), "mcon":  (67, 44),
+    "met1":  (68, 20), "via1":  (68, 44),
+    "met2":  (69, 20), "via2":  (69, 44),
+    "met3":  (70, 20), "via3":  (70, 44),
+    "met4":  (71, 20), "via4":  (71, 44),
+    "met5":  (72, 20),
+}
+
+# cut size, lower and upper enclosure, then the pad drawn on each metal
+CUT  = {1: (0.15, 0.085, 0.085), 2: (0.20, 0.085, 0.065), 3: (0.20, 0.09, 0.065), 4: (0.80, 0.19, 0.31)}
+PAD  = {1: 0.32, 2: 0.37, 3: 0.50, 4: 0.50, 5: 1.60}
+WIRE = {1: 0.32, 2: 0.32, 3: 0.40, 4: 0.60, 5: 1.60}
+
+STRIPE = 0.6   # substrate tie width
+GAP    = 0.8   # device outline to the next stripe
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# ------------------------------------------------------------------------------
+# Schematic
+# ------------------------------------------------------------------------------
+
+def read_schematic(path):
+    devices = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
+        index = fields.index(model)
+        sizes = dict(field.split("=") for field in fields[index + 1:])
+        devices[fields[0].lower()] = dict(model=model, nodes=fields[1:index],
+                                          **{key: float(value) for key, value in sizes.items()})
+    return devices
+
+
+def group(devices, pattern):
+    names = sorted((name for name in devices if re.fullmatch(pattern, name)),
+                   key=lambda name: [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)])
+    sizes = {(devices[name]["model"], devices[name].get("w"), devices[name].get("l")) for name in names}
+    if not names or len(sizes) != 1:
+        sys.exit(f"crosh_core: {pattern} needs one size, read {sorted(sizes, key=str)}")
+    model, width, length = sizes.pop()
+    return dict(names=names, model=model, w=width, l=length)
+
+
+def device_list(devices):
+    """Kit generator calls, one a cell, in the form that crosh_devices.tcl reads."""
+    pair, tail = group(devices, r"xm[12][ab]"), group(devices, r"xm[34]_\d+")
+    shunt, tails, loads = group(devices, r"xrs_\d+"), group(devices, r"xrt_[pn]"), group(devices, r"xrl_[pn]\d+")
+    hold, bandwidth = group(devices, r"xch_[pn]\d+"), group(devices, r"xcbw_[pn]")
+
+    def resistor(cell, parts, count):
+        suffix = f"{parts['w']:.2f}".replace(".", "p")
+        return f"{cell} {parts['model']}_{suffix} l {parts['l']} nx {count} guard 0"
+
+    return [
+        f"pair {pair['model']} w {pair['w']} l {pair['l']} nf 1 guard 0",
+        f"tail {tail['model']} w {tail['w']} l {tail['l']} nf 1 guard 0",
+        resistor("shunt", shunt, len(shunt["names"])),
+        resistor("sink", tails, 1),
+        resistor("load", loads, len(loads["names"]) + 2),
+        f"hold {hold['model']} w {hold['w']} l {hold['l']}",
+        f"band {bandwidth['model']} w {bandwidth['w']} l {bandwidth['l']}",
+    ], dict(tail=len(tail["names"]) // 2, shunt=len(shunt["names"]), load=len(loads["names"]) // 2,
+            hold=len(hold["names"]) // 2)
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+class Core:
+    def __init__(self, build):
+        self.library = gdstk.Library("crosh_core")
+        self.top = self.library.new_cell("crosh_core")
+        self.cells = {}
+        for name in ("pair", "tail", "shunt", "sink", "load", "hold", "band"):
+            cell = gdstk.read_gds(build / f"{name}.gds").top_level()[0]
+            cell.name = f"crosh_core_{name}"
+            self.library.add(cell)
+            self.cells[name] = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.top.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
+
+    def square(self, layer, x, y, side):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def wire(self, level, x0, y0, x1, y1, width=None):
+        half = (width or WIRE[level]) / 2
+        self.rect(f"met{level}", min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    def via(self, x, y, low, high):
+        for level in range(low, high):
+            self.square(f"via{level}", x, y, CUT[level][0])
+            self.square(f"met{level}", x, y, PAD[level] if level < 4 else 1.18)
+            self.square(f"met{level + 1}", x, y, PAD[level + 1])
+
+    def shapes(self, name, x, y, mirror=False):
+        """Boxes of one layer of a placed device, in the core's coordinates."""
+        cell = self.cells[name]
+        return lambda layer: sorted(
+            (snap(x - b[1][0] if mirror else x + b[0][0]), snap(y + b[0][1]),
+             snap(x - b[0][0] if mirror else x + b[1][0]), snap(y + b[1][1]))
+            for b in (p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYER[layer]))
+
+    def place(self, name, x, y, mirror=False):
+        origin = (snap(x), snap(y))
+        self.top.add(gdstk.Reference(self.cells[name], origin, rotation=math.pi if mirror else 0, x_reflection=mirror))
+        return self.shapes(name, *origin, mirror)
+
+    def size(self, name):
+        (x0, y0), (x1, y1) = self.cells[name].bounding_box()
+        return x1 - x0, y1 - y0
+
+    def stripe(self, x0, y0, x1, y1):
+        """p+ tap to vss, with contacts kept clear of the ends so that crossing stripes merge cleanly."""
+        self.rect("tap", x0, y0, x1, y1)
+        self.rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        for layer in ("li1", "met1"):
+            self.rect(layer, x0, y0, x1, y1)
+        along = x1 - x0 > y1 - y0
+        start, end = (x0, x1) if along else (y0, y1)
+        count = int((end - start - 2.0) / 0.5)
+        for index in range(count + 1):
+            position = start + 1.0 + index * 0.5 + (end - start - 2.0 - count * 0.5) / 2
+            x, y = (position, (y0 + y1) / 2) if along else ((x0 + x1) / 2, position)
+            self.square("licon", x, y, 0.17)
+            self.square("mcon", x, y, 0.17)
+
+    def label(self, net, level, x, y):
+        layer = LAYER[f"met{level}"][0]
+        self.top.add(gdstk.Label(net, (snap(x), snap(y)), layer=layer, texttype=5))
+        self.square(f"met{level}", x, y, 0.3 if level < 3 else 0.5 if level < 5 else 1.6)
+        self.top.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)), layer=layer, datatype=16))
+
+
+def mos_pins(shapes):
+    """Source-drain strips by x and gate pads by y, from a generated transistor's first metal."""
+    boxes = shapes("met1")
+    strips = sorted((b for b in boxes if b[3] - b[1] > b[2] - b[0]), key=lambda b: b[0])
+    pads = sorted((b for b in boxes if b[3] - b[1] <= b[2] - b[0]), key=lambda b: b[1])
+    return strips, pads
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+def heads(shapes):
+    """Resistor head pads as (x, bottom y, top y), left to right."""
+    boxes = sorted(shapes("met1"), key=lambda b: (round(b[0], 2), b[1]))
+    return [(centre(low)[0], centre(low)[1], centre(high)[1]) for low, high in zip(boxes[0::2], boxes[1::2])]
+
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+def build(core, count):
+    tail_w, tail_h = core.size("tail")
+    pair_w, pair_h = core.size("pair")
+    sink_w, sink_h = core.size("sink")
+    shunt_w, shunt_h = core.size("shunt")
+    load_w, load_h = core.size("load")
+    hold_w, hold_h = core.size("hold")
+    band_w, band_h = core.size("band")
+
+    # rows from the bottom, each stripe given by its lower edge
+    row_y = [STRIPE + GAP + tail_h / 2]
+    stripe_rows = row_y[0] + tail_h / 2 + GAP
+    row_y.append(stripe_rows + STRIPE + GAP + tail_h / 2)
+    band_bottom = row_y[1] + tail_h / 2 + 1.5
+    band_top = band_bottom + max(sink_h, shunt_h, band_h + 3.0)
+    stripe_band = band_top + GAP
+    pair_y = stripe_band + STRIPE + GAP + pair_h / 2
+    stripe_pair = pair_y + pair_h / 2 + 2.4
+    load_y = stripe_pair + STRIPE + GAP + load_h / 2
+    stripe_load = load_y + load_h / 2 + GAP
+    hold_y = [stripe_load + STRIPE + 1.5 + hold_h / 2]
+    hold_y.append(hold_y[0] + hold_h + 2.0)
+    top = hold_y[1] + hold_h / 2 + 1.5
+
+    # R_S and R_T on the axis between the sources, tops aligned
+    sink_x = shunt_w / 2 + 1.0 + sink_w / 2
+    source_x = sink_x + sink_w / 2 + 1.0
+    shunt = heads(core.place("shunt", 0, band_top - shunt_h / 2))
+    for index in range(len(shunt) - 1):
+        a, b = shunt[index], shunt[index + 1]
+        y = a[2] if index % 2 else a[1]
+        core.rect("met1", a[0], y - 0.25, b[0], y + 0.25)
+    for x, _, y in (shunt[0], shunt[-1]):
+        core.via(x, y, 1, 3)
+    sinks = [heads(core.place("sink", sign * sink_x, band_top - sink_h / 2))[0] for sign in (-1, 1)]
+    for x, low, high in sinks:
+        core.via(x, low, 1, 3)
+        core.rect("met1", x - 1.0, high, x + 1.0, stripe_band + STRIPE / 2)
+
+    # tails in two rows, sides interleaved ABBA, a dummy at each end
+    tail_pitch = snap(tail_w + 0.4)
+    units = count["tail"]
+    tail_half = (units + 1) / 2 * tail_pitch
+    level = dict(sp=0.7, sn=0.25, tp=-0.25, tn=-0.7)
+    buses = {}
+    for row, y in enumerate(row_y):
+        gates = []
+        for index in range(units + 2):
+            x = (index - (units + 1) / 2) * tail_pitch
+            strips, pads = mos_pins(core.place("tail", x, y))
+            if index in (0, units + 1):
+                core.rect("met1", strips[0][0], stripe_rows if row else 0, strips[1][2], pads[1][3])
+                continue
+            side = "pn"[(index - 1) % 4 in (1, 2)]
+            if row:
+                side = "pn"[side == "p"]
+            drain, source = (strips[0], strips[1]) if x < 0 else (strips[1], strips[0])
+            half = (drain[3] - drain[1]) / 2
+            for net, box in ((f"s{side}", drain), (f"t{side}", source)):
+                buses[(row, net)] = centre(box)[1] + level[net] * half
+                core.via(centre(box)[0], buses[(row, net)], 1, 2)
+            gates.append(pads[0])
+        core.rect("met1", gates[0][0], gates[0][1], gates[-1][2], gates[-1][3])
+        core.via(0, centre(gates[0])[1], 1, 3)
+        for net, x in (("sp", -source_x), ("sn", source_x), ("tp", -sink_x), ("tn", sink_x)):
+            core.wire(2, -tail_half, buses[(row, net)], tail_half, buses[(row, net)])
+            core.via(x, buses[(row, net)], 2, 3)
+        bias_y = centre(gates[0])[1] if row else row_y[0] - tail_h / 2
+    core.wire(3, 0, row_y[0] - tail_h / 2, 0, bias_y)
+    core.label("nbias", 3, 0, row_y[0] - tail_h / 2)
+    for (x, low, _), net in zip(sinks, ("tp", "tn")):
+        core.wire(3, x, low, x, buses[(0, net)])
+
+    # loads interleaved p, n, p, n in one row, dummy strips at the ends
+    load = heads(core.place("load", 0, load_y))
+    strings = {side: load[1 + offset:-1:2] for offset, side in enumerate("pn")}
+    for side, strips in strings.items():
+        shift = -0.5 if side == "p" else 0.5
+        for index in range(len(strips) - 1):
+            end = 2 if index % 2 == 0 else 1
+            a, b = strips[index], strips[index + 1]
+            core.wire(2, a[0], a[end] + shift, b[0], b[end] + shift)
+            core.via(a[0], a[end] + shift, 1, 2)
+            core.via(b[0], b[end] + shift, 1, 2)
+    if len(strings["p"]) % 2:
+        sys.exit("crosh_core: each load needs an even number of strips")
+    core.rect("met1", load[1][0], load[1][1] - 0.5, load[2][0], load[1][1] + 0.5)
+    core.label("vdd", 1, (load[1][0] + load[2][0]) / 2, load[1][1])
+    for x, low, high in (load[0], load[-1]):
+        core.rect("met1", x - 1.0, stripe_pair + STRIPE / 2, x + 1.0, low)
+        core.rect("met1", x - 1.0, high, x + 1.0, stripe_load + STRIPE / 2)
+    out_p, out_n = strings["p"][-1], strings["n"][-1]
+    for x, low, _ in (out_p, out_n):
+        core.via(x, low, 1, 3)
+
+    # C_BW halves mirrored about the axis, under the output lines. Magic keeps
+    # unrelated metal 3 1.34 um from capm, so the stubs rise on metal 4 first.
+    band_y = band_top - 3.0 - band_h / 2
+    stub_y = band_top - 1.0
+    strap = min(core.shapes("band", 0, 0)("met4"), key=lambda b: b[2] - b[0])
+    band_x = out_n[0] - centre(strap)[0]
+    for sign in (-1, 1):
+        plate, strap = sorted(core.place("band", sign * band_x, band_y, mirror=sign < 0)("met4"),
+                              key=lambda b: b[2] - b[0], reverse=True)
+        for x, box in ((sign * out_p[0], plate), (sign * out_n[0], strap)):
+            if not box[0] < x < box[2]:
+                sys.exit("crosh_core: an output line misses its C_BW terminal")
+            core.via(x, stub_y, 3, 4)
+            core.wire(4, x, stub_y, x, box[3] - 0.5, width=0.48)
+
+    # pair ABBA between dummies, drains up, sources down
+    pair_pitch = snap(pair_w + 0.4)
+    lines = {}
+    for index, kind in enumerate("DABBAD"):
+        x = (index - 2.5) * pair_pitch
+        strips, pads = mos_pins(core.place("pair", x, pair_y))
+        if kind == "D":
+            core.rect("met1", strips[0][0], stripe_band + STRIPE / 2, strips[1][2], pads[1][3])
+            continue
+        hs = (strips[0][3] - strips[0][1]) / 2
+        drain, source = (strips[0], strips[1]) if x < 0 else (strips[1], strips[0])
+        nets = ("voutn", 0.79, "sp", -0.64) if kind == "A" else ("voutp", 0.64, "sn", -0.79)
+        for box, net, share in ((drain, nets[0], nets[1]), (source, nets[2], nets[3])):
+            lines.setdefault(net, []).append(centre(box)[0])
+            lines[net + "_y"] = pair_y + share * hs
+            core.via(centre(box)[0], pair_y + share * hs, 1, 2)
+        gate_x, gate_y = centre(pads[1])
+        if kind == "A":
+            lines.setdefault("holdp", []).append(gate_x)
+            lines["holdp_y"] = gate_y
+            core.via(gate_x, gate_y, 1, 2)
+        else:
+            lines.setdefault("holdn", []).append(gate_x)
+            lines["holdn_y"] = gate_y + 1.3
+            core.rect("met1", gate_x - 0.16, pads[1][1], gate_x + 0.16, gate_y + 1.3 + 0.16)
+            core.via(gate_x, gate_y + 1.3, 1, 2)
+
+    # hold array, A B B A over B A A B, right half mirrored
+    hold_pitch = snap(hold_w + 2.0)
+    plates = {"p": [], "n": []}
+    straps = []
+    for row, y in enumerate(hold_y):
+        for column in range(4):
+            side = "pn"[(column in (1, 2)) == (row == 1)]
+            plate, strap = sorted(core.place("hold", (column - 1.5) * hold_pitch, y, mirror=column > 1)("met4"),
+                                  key=lambda b: b[2] - b[0], reverse=True)
+            plates[side].append((row, plate))
+            straps.append(strap)
+    left_plate = min((box for _, box in plates["p"] + plates["n"] if box[0] > straps[0][2]), key=lambda b: b[0])
+    hold_x = -(straps[0][2] + left_plate[0]) / 2
+    core.rect("met3", -2 * hold_pitch, stripe_load, 2 * hold_pitch, top - 1.0)
+    for side, sign, y in (("p", -1, lines["holdp_y"]), ("n", 1, lines["holdn_y"])):
+        x = sign * hold_x
+        rows = [hold_y[row] + (hold_h / 5 if side == "p" else -hold_h / 5) for row in range(2)]
+        core.via(x, y, 2, 4)
+        core.wire(4, x, y, x, max(rows))
+        for row, line_y in enumerate(rows):
+            xs = [centre(box)[0] for r, box in plates[side] if r == row]
+            core.wire(5, min(xs + [x]), line_y, max(xs + [x]), line_y)
+            core.via(x, line_y, 4, 5)
+            for plate_x in xs:
+                for step in (-1.6, 0, 1.6):
+                    core.via(plate_x + step, line_y, 4, 5)
+        core.label(f"hold{side}", 4, x, (y + stripe_load) / 2)
+
+    # pair buses and the vertical lines that meet them
+    spans = dict(voutn=(-out_p[0], out_n[0]), voutp=(-out_n[0], out_p[0]),
+                 sp=(-source_x, max(lines["sp"])), sn=(min(lines["sn"]), source_x),
+                 holdp=(-hold_x, max(lines["holdp"])), holdn=(min(lines["holdn"]), hold_x))
+    for net, (x0, x1) in spans.items():
+        core.wire(2, x0, lines[net + "_y"], x1, lines[net + "_y"])
+    for net, x, low, high in (("sp", -source_x, buses[(0, "sp")], None), ("sn", source_x, buses[(0, "sn")], None),
+                              ("sp", shunt[0][0], shunt[0][2], None), ("sn", shunt[-1][0], shunt[-1][2], None),
+                              ("voutn", -out_p[0], stub_y, None), ("voutp", -out_n[0], stub_y, None),
+                              ("voutp", out_p[0], stub_y, out_p[1]), ("voutn", out_n[0], stub_y, out_n[1])):
+        core.via(x, lines[net + "_y"], 2, 3)
+        core.wire(3, x, low, x, high if high else lines[net + "_y"])
+    core.label("voutp", 3, out_p[0], stripe_pair - 0.6)
+    core.label("voutn", 3, out_n[0], stripe_pair - 0.6)
+
+    # substrate ties: ring and stripes between the rows
+    half = max(tail_half + tail_w / 2, load_w / 2, 2 * hold_pitch, band_x + band_w / 2) + 1.5
+    for y in (0, stripe_rows, stripe_band, stripe_pair, stripe_load, top):
+        core.stripe(-half - STRIPE, y, half + STRIPE, y + STRIPE)
+    for x in (-half - STRIPE, half):
+        core.stripe(x, 0, x + STRIPE, top + STRIPE)
+    steps = int(4 * hold_pitch / 4.0)
+    for index in range(steps + 1):
+        core.via(-2 * hold_pitch + 0.5 + index * (4 * hold_pitch - 1.0) / steps, stripe_load + STRIPE / 2, 1, 3)
+    core.label("vss", 1, 0, STRIPE / 2)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw crosh_core from its schematic")
+    parser.add_argument("--schematic", default="spice/crosh_core.spice")
+    parser.add_argument("--devices", help="write the kit generator list here and stop")
+    parser.add_argument("--build", default="build/layout", help="folder of the generated devices")
+    parser.add_argument("--gds", default="build/gds/crosh_core.gds")
+    arguments = parser.parse_args(argv)
+
+    lines, count = device_list(read_schematic(arguments.schematic))
+    if arguments.devices:
+        pathlib.Path(arguments.devices).write_text("\n".join(lines) + "\n")
+        return 0
+
+    core = Core(pathlib.Path(arguments.build))
+    build(core, count)
+    pathlib.Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
+    core.library.write_gds(arguments.gds)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
