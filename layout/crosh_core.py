@@ -199,9 +199,9 @@ def build(core, count):
     stripe_pair = pair_y + pair_h / 2 + 2.4
     load_y = stripe_pair + STRIPE + GAP + load_h / 2
     stripe_load = load_y + load_h / 2 + GAP
-    hold_y = [stripe_load + STRIPE + 1.5 + hold_h / 2]
-    hold_y.append(hold_y[0] + hold_h + 2.0)
-    top = hold_y[1] + hold_h / 2 + 1.5
+    hold_y = [stripe_load + STRIPE + 2.5 + hold_h / 2]
+    hold_y.append(hold_y[0] + hold_h + 5.0)
+    top = hold_y[1] + hold_h / 2 + 3.0
 
     # R_S and R_T on the axis between the sources, tops aligned
     sink_x = shunt_w / 2 + 1.0 + sink_w / 2
@@ -316,32 +316,40 @@ def build(core, count):
             core.rect("met1", gate_x - 0.16, pads[1][1], gate_x + 0.16, gate_y + 1.3 + 0.16)
             core.via(gate_x, gate_y + 1.3, 1, 2)
 
-    # hold array, A B B A over B A A B, right half mirrored
+    # hold array, A B B A over B A A B, right half mirrored. Each plate reaches
+    # its line in a margin or in the middle gap, so no hold line crosses a plate
+    # of the other side.
     hold_pitch = snap(hold_w + 2.0)
-    plates = {"p": [], "n": []}
+    plates = []
     straps = []
     for row, y in enumerate(hold_y):
         for column in range(4):
             side = "pn"[(column in (1, 2)) == (row == 1)]
             plate, strap = sorted(core.place("hold", (column - 1.5) * hold_pitch, y, mirror=column > 1)("met4"),
                                   key=lambda b: b[2] - b[0], reverse=True)
-            plates[side].append((row, plate))
+            plates.append((row, side, plate))
             straps.append(strap)
-    left_plate = min((box for _, box in plates["p"] + plates["n"] if box[0] > straps[0][2]), key=lambda b: b[0])
+    left_plate = min((box for _, _, box in plates if box[0] > straps[0][2]), key=lambda b: b[0])
     hold_x = -(straps[0][2] + left_plate[0]) / 2
     core.rect("met3", -2 * hold_pitch, stripe_load, 2 * hold_pitch, top - 1.0)
+    reach = {(1, "p"): hold_y[1] + hold_h / 2 + 0.9, (1, "n"): hold_y[1] - hold_h / 2 - 0.9,
+             (0, "p"): hold_y[0] + hold_h / 2 + 0.9, (0, "n"): hold_y[0] - hold_h / 2 - 0.9}
+    for row, side, plate in plates:
+        x, line_y = centre(plate)[0], reach[(row, side)]
+        if line_y > plate[3]:
+            core.rect("met4", x - 1.5, plate[3] - 0.5, x + 1.5, line_y + 0.6)
+        else:
+            core.rect("met4", x - 1.5, line_y - 0.6, x + 1.5, plate[1] + 0.5)
+        for step in (-0.8, 0.8):
+            core.via(x + step, line_y, 4, 5)
     for side, sign, y in (("p", -1, lines["holdp_y"]), ("n", 1, lines["holdn_y"])):
         x = sign * hold_x
-        rows = [hold_y[row] + (hold_h / 5 if side == "p" else -hold_h / 5) for row in range(2)]
         core.via(x, y, 2, 4)
-        core.wire(4, x, y, x, max(rows))
-        for row, line_y in enumerate(rows):
-            xs = [centre(box)[0] for r, box in plates[side] if r == row]
-            core.wire(5, min(xs + [x]), line_y, max(xs + [x]), line_y)
-            core.via(x, line_y, 4, 5)
-            for plate_x in xs:
-                for step in (-1.6, 0, 1.6):
-                    core.via(plate_x + step, line_y, 4, 5)
+        core.wire(4, x, y, x, reach[(1, "p")])
+        for row in range(2):
+            xs = [centre(box)[0] for r, s, box in plates if (r, s) == (row, side)]
+            core.wire(5, min(xs + [x]), reach[(row, side)], max(xs + [x]), reach[(row, side)])
+            core.via(x, reach[(row, side)], 4, 5)
         core.label(f"hold{side}", 4, x, (y + stripe_load) / 2)
 
     # pair buses and the vertical lines that meet them

@@ -23,14 +23,15 @@ LAYERS = [
     ((72, 20), "#888888", 0.3),   # metal 5
 ]
 
+# group name, and whether its label goes under the outline
 GROUPS = {
-    "pair": "M1, M2",
-    "tail": "tails",
-    "shunt": "R_S",
-    "sink": "R_T",
-    "load": "R_L",
-    "hold": "C_H",
-    "band": "C_BW",
+    "pair":  ("M1, M2", False),
+    "tail":  ("tails", False),
+    "shunt": ("R_S", True),
+    "sink":  ("R_T", False),
+    "load":  ("R_L", False),
+    "hold":  ("C_H", False),
+    "band":  ("C_BW", False),
 }
 
 
@@ -47,7 +48,7 @@ def main(argv=None):
             axes.add_patch(plt.Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none", alpha=alpha))
 
     # one outline around each device group
-    for suffix, name in GROUPS.items():
+    for suffix, (name, under) in GROUPS.items():
         boxes = [reference.bounding_box() for reference in top.references if reference.cell.name.endswith("_" + suffix)]
         if not boxes:
             continue
@@ -56,8 +57,12 @@ def main(argv=None):
         x1 = max(box[1][0] for box in boxes)
         y1 = max(box[1][1] for box in boxes)
         axes.add_patch(Rectangle((x0, y0), x1 - x0, y1 - y0, fill=False, edgecolor="black", linewidth=0.8, linestyle="--"))
-        axes.annotate(name, (x1, y1), xytext=(2, -2), textcoords="offset points", fontsize=7,
-                      va="top", ha="left", backgroundcolor="white")
+        if under:
+            axes.annotate(name, ((x0 + x1) / 2, y0), xytext=(0, -3), textcoords="offset points", fontsize=7,
+                          va="top", ha="center", backgroundcolor="white")
+        else:
+            axes.annotate(name, (x1, y1), xytext=(2, -2), textcoords="offset points", fontsize=7,
+                          va="top", ha="left", backgroundcolor="white")
 
     (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0 - 2, x1 + 12)
