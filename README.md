@@ -21,12 +21,12 @@ The four leaf cells are hand-written SPICE subcircuits in spice/, one block a fi
 |---|---|
 | crosh_clkgen | Input gating, cross-coupled NOR pair with delay chains, drivers. pd forces hold. |
 | crosh_bootsw | Bootstrapped nfet_01v8 switch (W 5 um), 150 fF boost capacitor, devices on the boosted net in an isolated p-well tied to the bottom plate. |
-| crosh_core | Hold capacitors (2 pF each), nfet_01v8_lvt pair (20/1 um), R_S 70 kohm, tails of ten nfet_01v8 units over R_T 7 kohm, loads R_L 40 kohm, C_BW 1.1 pF. |
+| crosh_core | Hold capacitors (2 pF each, four MIM units a side), nfet_01v8_lvt pair (28/1 um, two halves a side), R_S 50 kohm, tails of fourteen nfet_01v8 units over R_T 5 kohm, loads R_L 28.6 kohm, C_BW 1.54 pF. |
 | crosh_bias | Diode unit over R_D = 10 R_T at the 1 uA bench current, pd switch between the diode's gate and nbias with a pull-down on nbias. |
 
 ## 2. Results
 
-The table below gives the figures of the run `signoff run signoff/crosh.toml` (the sign-off step of `make check`) on this tree. Every figure is from the schematic with estimated wire loads, simulated in ngspice at the locked corners. The worst corner is named.
+The table below gives the figures of the run `signoff run signoff/crosh.toml` (the sign-off step of `make check`) before crosh_core was drawn. Every figure is from the schematic with estimated wire loads, simulated in ngspice at the locked corners. The worst corner is named.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
@@ -50,18 +50,36 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 
 ![Held output spectrum at tt](doc/sine_spectrum_tt.png)
 
+### 2.1 Drawn core
+
+crosh_core is drawn by layout/crosh_core.py, which reads every size from spice/crosh_core.spice and places devices from the kit's own generators (layout/crosh_devices.tcl, run in Magic by `make layout`). The pair halves are placed ABBA between dummies, the 28 tail units in two rows interleaved by side, R_S and R_T on the axis between the sources, the twenty R_L strips interleaved between dummy strips, and the eight C_H units as A B B A over B A A B. Every whole-circuit bench of signoff/crosh.toml simulates the core as extracted from this layout (capacitance only), and signoff/crosh_core.toml signs off the core alone. The figures of the drawn core are given below.
+
+| Item | Figure |
+|---|---|
+| Area | 12,901 um2 (82.5 um by 156.3 um) |
+| DRC, kit KLayout deck and Magic rules | no errors |
+| LVS, Magic and netgen | match |
+| Core HD3 at 0.4 Vpp differential, limit -56 dBc | -73.0 dBc at tt, -81.8 dBc at ss_hot, -67.2 dBc at ff |
+| SFDR of the sine bench at tt | 72.6 dB |
+| Settling error at tt | 0.094 mV |
+| Droop over 1 us at ff, 85 C | 0.036 mV |
+
+The drawn core is shown below (doc/crosh_core_layout.png, drawn by `make plots`).
+
+![Drawn core](doc/crosh_core_layout.png)
+
 ## 3. Setup
 
-The project needs ngspice, the SKY130 kit under $PDK_ROOT (sky130A, with libs.tech/combined), Python 3.11 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. Two commands cover normal use.
+The project needs ngspice, the SKY130 kit under $PDK_ROOT (sky130A, with libs.tech/combined), Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk, Magic for the kit's device generators, and the sign-off command `signoff`. Two commands cover normal use.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the sine bench at tt and prints SFDR. |
-| `make check` | Runs the tests, the sizing and budget scripts, and `signoff run` on each configuration in signoff/, then prints the run time of each bench. It fails on SIGNOFF FAIL or ERROR. |
+| `make check` | Builds the core layout, runs the tests, the sizing and budget scripts, and `signoff run` on each configuration in signoff/, then prints the run time of each bench. It fails on SIGNOFF FAIL or ERROR. |
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason, which is the state of this release.
 
-Other targets are `make tables` (regenerates the gm/ID and switch tables in crosh/sizing/tables), `make sizing` (prints the operating points that the tables predict) and `make budget` (prints the error budget at tt and ss_hot).
+Other targets are `make layout` (writes build/gds/crosh_core.gds, which needs Magic and gdstk), `make tables` (regenerates the gm/ID and switch tables in crosh/sizing/tables), `make sizing` (prints the operating points that the tables predict) and `make budget` (prints the error budget at tt and ss_hot).
 
 ## 4. Ports
 
@@ -81,12 +99,13 @@ The top cell crosh_th has the following ports.
 | Path | Contents |
 |---|---|
 | spice/ | The four leaf cells and the top cell crosh_th |
-| benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power) and block benches (clock, switch, powerdown) |
+| layout/ | The core layout script, the device generator script and the layout plot |
+| benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power), block benches (clock, switch, powerdown) and the core bench (core) |
 | crosh/ | FFT (spectrum.py), error budget (budget.py), corner runner (kit.py), sizing scripts and tables (sizing/) |
-| signoff/ | The configuration, the copy of the locked limits and the pending list |
+| signoff/ | The configuration of the whole circuit, that of the drawn core, the copy of the locked limits and the pending list |
 | tests/ | Tests of the FFT and the budget, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | Design review, notes on design failures, plots |
 
 ## 6. Open items
 
-signoff/pending lists what is not built yet: the error model and its agreement row, the core layout with DRC, LVS and extracted re-simulation, the extracted whole-circuit rows, the layout fault, the model fault and the datasheet. The corner crossings outside CI and the 300-sample offset run have not been made.
+signoff/pending lists what is not built yet: the error model and its agreement row, the layouts of the other three blocks, on which the whole-circuit rows wait, the model fault and the datasheet. The corner crossings outside CI and the 300-sample offset run have not been made.
