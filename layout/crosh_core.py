@@ -21,9 +21,9 @@ LAYER = {
     "met5":  (72, 20),
 }
 
-# cut size, lower and upper enclosure, then the pad drawn on each metal
-CUT  = {1: (0.15, 0.085, 0.085), 2: (0.20, 0.085, 0.065), 3: (0.20, 0.09, 0.065), 4: (0.80, 0.19, 0.31)}
-PAD  = {1: 0.32, 2: 0.37, 3: 0.50, 4: 0.50, 5: 1.60}
+# via cut, then the pads on the metal below and above, wide enough for the
+# enclosure on two adjacent sides and for the minimum area
+VIA  = {1: (0.15, 0.32, 0.37), 2: (0.20, 0.37, 0.50), 3: (0.20, 0.50, 0.50), 4: (0.80, 1.18, 1.60)}
 WIRE = {1: 0.32, 2: 0.32, 3: 0.40, 4: 0.60, 5: 1.60}
 
 STRIPE = 0.6   # substrate tie width
@@ -47,8 +47,7 @@ def read_schematic(path):
         model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
         index = fields.index(model)
         sizes = dict(field.split("=") for field in fields[index + 1:])
-        devices[fields[0].lower()] = dict(model=model, nodes=fields[1:index],
-                                          **{key: float(value) for key, value in sizes.items()})
+        devices[fields[0].lower()] = dict(model=model, **{key: float(value) for key, value in sizes.items()})
     return devices
 
 
@@ -67,6 +66,8 @@ def device_list(devices):
     pair, tail = group(devices, r"xm[12][ab]"), group(devices, r"xm[34]_\d+")
     shunt, tails, loads = group(devices, r"xrs_\d+"), group(devices, r"xrt_[pn]"), group(devices, r"xrl_[pn]\d+")
     hold, bandwidth = group(devices, r"xch_[pn]\d+"), group(devices, r"xcbw_[pn]")
+    if len(pair["names"]) != 4 or len(hold["names"]) != 8 or len(tail["names"]) % 2:
+        sys.exit("crosh_core: the placement needs four pair halves, eight hold units and tails in pairs")
 
     def resistor(cell, parts, count):
         suffix = f"{parts['w']:.2f}".replace(".", "p")
@@ -80,8 +81,7 @@ def device_list(devices):
         resistor("load", loads, len(loads["names"]) + 2),
         f"hold {hold['model']} w {hold['w']} l {hold['l']}",
         f"band {bandwidth['model']} w {bandwidth['w']} l {bandwidth['l']}",
-    ], dict(tail=len(tail["names"]) // 2, shunt=len(shunt["names"]), load=len(loads["names"]) // 2,
-            hold=len(hold["names"]) // 2)
+    ], len(tail["names"]) // 2
 
 
 # ------------------------------------------------------------------------------
@@ -114,9 +114,10 @@ class Core:
 
     def via(self, x, y, low, high):
         for level in range(low, high):
-            self.square(f"via{level}", x, y, CUT[level][0])
-            self.square(f"met{level}", x, y, PAD[level] if level < 4 else 1.18)
-            self.square(f"met{level + 1}", x, y, PAD[level + 1])
+            cut, below, above = VIA[level]
+            self.square(f"via{level}", x, y, cut)
+            self.square(f"met{level}", x, y, below)
+            self.square(f"met{level + 1}", x, y, above)
 
     def shapes(self, name, x, y, mirror=False):
         """Boxes of one layer of a placed device, in the core's coordinates."""
@@ -179,7 +180,7 @@ def heads(shapes):
 # Core
 # ------------------------------------------------------------------------------
 
-def build(core, count):
+def build(core, units):
     tail_w, tail_h = core.size("tail")
     pair_w, pair_h = core.size("pair")
     sink_w, sink_h = core.size("sink")
@@ -220,7 +221,6 @@ def build(core, count):
 
     # tails in two rows, sides interleaved ABBA, a dummy at each end
     tail_pitch = snap(tail_w + 0.4)
-    units = count["tail"]
     tail_half = (units + 1) / 2 * tail_pitch
     level = dict(sp=0.7, sn=0.25, tp=-0.25, tn=-0.7)
     buses = {}
@@ -291,30 +291,28 @@ def build(core, count):
 
     # pair ABBA between dummies, drains up, sources down
     pair_pitch = snap(pair_w + 0.4)
-    lines = {}
+    taps, bus_y = {}, {}
     for index, kind in enumerate("DABBAD"):
         x = (index - 2.5) * pair_pitch
         strips, pads = mos_pins(core.place("pair", x, pair_y))
         if kind == "D":
             core.rect("met1", strips[0][0], stripe_band + STRIPE / 2, strips[1][2], pads[1][3])
             continue
-        hs = (strips[0][3] - strips[0][1]) / 2
+        half_height = (strips[0][3] - strips[0][1]) / 2
         drain, source = (strips[0], strips[1]) if x < 0 else (strips[1], strips[0])
         nets = ("voutn", 0.79, "sp", -0.64) if kind == "A" else ("voutp", 0.64, "sn", -0.79)
         for box, net, share in ((drain, nets[0], nets[1]), (source, nets[2], nets[3])):
-            lines.setdefault(net, []).append(centre(box)[0])
-            lines[net + "_y"] = pair_y + share * hs
-            core.via(centre(box)[0], pair_y + share * hs, 1, 2)
+            taps.setdefault(net, []).append(centre(box)[0])
+            bus_y[net] = pair_y + share * half_height
+            core.via(centre(box)[0], bus_y[net], 1, 2)
+
+        # holdp meets the gates of M1 on their pads, holdn runs 1.3 um higher
         gate_x, gate_y = centre(pads[1])
-        if kind == "A":
-            lines.setdefault("holdp", []).append(gate_x)
-            lines["holdp_y"] = gate_y
-            core.via(gate_x, gate_y, 1, 2)
-        else:
-            lines.setdefault("holdn", []).append(gate_x)
-            lines["holdn_y"] = gate_y + 1.3
-            core.rect("met1", gate_x - 0.16, pads[1][1], gate_x + 0.16, gate_y + 1.3 + 0.16)
-            core.via(gate_x, gate_y + 1.3, 1, 2)
+        net = "holdp" if kind == "A" else "holdn"
+        taps.setdefault(net, []).append(gate_x)
+        bus_y[net] = gate_y if kind == "A" else gate_y + 1.3
+        core.rect("met1", gate_x - 0.16, pads[1][1], gate_x + 0.16, bus_y[net] + 0.16)
+        core.via(gate_x, bus_y[net], 1, 2)
 
     # hold array, A B B A over B A A B, right half mirrored. Each plate reaches
     # its line in a margin or in the middle gap, so no hold line crosses a plate
@@ -331,7 +329,14 @@ def build(core, count):
             straps.append(strap)
     left_plate = min((box for _, _, box in plates if box[0] > straps[0][2]), key=lambda b: b[0])
     hold_x = -(straps[0][2] + left_plate[0]) / 2
+
+    # one metal 3 sheet under every bottom plate, tied down to the stripe below
     core.rect("met3", -2 * hold_pitch, stripe_load, 2 * hold_pitch, top - 1.0)
+    steps = int(hold_pitch)
+    for index in range(steps + 1):
+        core.via(-2 * hold_pitch + 0.5 + index * (4 * hold_pitch - 1.0) / steps, stripe_load + STRIPE / 2, 1, 3)
+
+    # plates out to their lines, lines in to the verticals in the side channels
     reach = {(1, "p"): hold_y[1] + hold_h / 2 + 0.9, (1, "n"): hold_y[1] - hold_h / 2 - 0.9,
              (0, "p"): hold_y[0] + hold_h / 2 + 0.9, (0, "n"): hold_y[0] - hold_h / 2 - 0.9}
     for row, side, plate in plates:
@@ -342,7 +347,7 @@ def build(core, count):
             core.rect("met4", x - 1.5, line_y - 0.6, x + 1.5, plate[1] + 0.5)
         for step in (-0.8, 0.8):
             core.via(x + step, line_y, 4, 5)
-    for side, sign, y in (("p", -1, lines["holdp_y"]), ("n", 1, lines["holdn_y"])):
+    for side, sign, y in (("p", -1, bus_y["holdp"]), ("n", 1, bus_y["holdn"])):
         x = sign * hold_x
         core.via(x, y, 2, 4)
         core.wire(4, x, y, x, reach[(1, "p")])
@@ -354,16 +359,16 @@ def build(core, count):
 
     # pair buses and the vertical lines that meet them
     spans = dict(voutn=(-out_p[0], out_n[0]), voutp=(-out_n[0], out_p[0]),
-                 sp=(-source_x, max(lines["sp"])), sn=(min(lines["sn"]), source_x),
-                 holdp=(-hold_x, max(lines["holdp"])), holdn=(min(lines["holdn"]), hold_x))
+                 sp=(-source_x, max(taps["sp"])), sn=(min(taps["sn"]), source_x),
+                 holdp=(-hold_x, max(taps["holdp"])), holdn=(min(taps["holdn"]), hold_x))
     for net, (x0, x1) in spans.items():
-        core.wire(2, x0, lines[net + "_y"], x1, lines[net + "_y"])
+        core.wire(2, x0, bus_y[net], x1, bus_y[net])
     for net, x, low, high in (("sp", -source_x, buses[(0, "sp")], None), ("sn", source_x, buses[(0, "sn")], None),
                               ("sp", shunt[0][0], shunt[0][2], None), ("sn", shunt[-1][0], shunt[-1][2], None),
                               ("voutn", -out_p[0], stub_y, None), ("voutp", -out_n[0], stub_y, None),
                               ("voutp", out_p[0], stub_y, out_p[1]), ("voutn", out_n[0], stub_y, out_n[1])):
-        core.via(x, lines[net + "_y"], 2, 3)
-        core.wire(3, x, low, x, high if high else lines[net + "_y"])
+        core.via(x, bus_y[net], 2, 3)
+        core.wire(3, x, low, x, high if high else bus_y[net])
     core.label("voutp", 3, out_p[0], stripe_pair - 0.6)
     core.label("voutn", 3, out_n[0], stripe_pair - 0.6)
 
@@ -373,9 +378,6 @@ def build(core, count):
         core.stripe(-half - STRIPE, y, half + STRIPE, y + STRIPE)
     for x in (-half - STRIPE, half):
         core.stripe(x, 0, x + STRIPE, top + STRIPE)
-    steps = int(4 * hold_pitch / 4.0)
-    for index in range(steps + 1):
-        core.via(-2 * hold_pitch + 0.5 + index * (4 * hold_pitch - 1.0) / steps, stripe_load + STRIPE / 2, 1, 3)
     core.label("vss", 1, 0, STRIPE / 2)
 
 
@@ -387,13 +389,13 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds/crosh_core.gds")
     arguments = parser.parse_args(argv)
 
-    lines, count = device_list(read_schematic(arguments.schematic))
+    lines, units = device_list(read_schematic(arguments.schematic))
     if arguments.devices:
         pathlib.Path(arguments.devices).write_text("\n".join(lines) + "\n")
         return 0
 
     core = Core(pathlib.Path(arguments.build))
-    build(core, count)
+    build(core, units)
     pathlib.Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
     core.library.write_gds(arguments.gds)
     return 0
