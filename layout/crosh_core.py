@@ -200,6 +200,7 @@ def build(core, units):
     stripe_pair = pair_y + pair_h / 2 + 2.4
     load_y = stripe_pair + STRIPE + GAP + load_h / 2
     stripe_load = load_y + load_h / 2 + GAP
+    # the gap between the hold rows carries one metal 5 line a side
     hold_y = [stripe_load + STRIPE + 2.5 + hold_h / 2]
     hold_y.append(hold_y[0] + hold_h + 5.0)
     top = hold_y[1] + hold_h / 2 + 3.0
@@ -208,6 +209,8 @@ def build(core, units):
     sink_x = shunt_w / 2 + 1.0 + sink_w / 2
     source_x = sink_x + sink_w / 2 + 1.0
     shunt = heads(core.place("shunt", 0, band_top - shunt_h / 2))
+    if len(shunt) % 2:
+        sys.exit("crosh_core: R_S needs an even number of strips")
     for index in range(len(shunt) - 1):
         a, b = shunt[index], shunt[index + 1]
         y = a[2] if index % 2 else a[1]
