@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEVICES  := build/layout
 
-.PHONY: all tables sizing budget sim layout plots test check clean
+.PHONY: all tables sizing budget sim layout plots test check crossings offset300 clean
 
 all: sizing budget
 
@@ -56,6 +56,19 @@ check: test sizing budget layout
 		$(PYTHON) -m crosh.runtimes build/signoff/$$(basename $$config .toml) || exit 1; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+# records made outside CI, by hand-run targets
+crossings:
+	$(SIGNOFF) run crossings/crossings.toml; status=$$?; \
+	cp build/signoff/crossings/spec/table.md build/crossings_table.md; exit $$status
+
+offset300:
+	$(SIGNOFF) sim signoff/crosh.toml offset --corner tt --samples 300 | tee build/offset300.txt
+	@grep -h "^offset_mv" build/signoff/crosh.sim.offset/spec/offset/*/run.log | \
+		awk '{ n++; sum += $$3; squares += $$3 * $$3 } \
+		END { if (n != 300) { print "offset300: " n " of 300 samples read"; exit 1 } \
+		mean = sum / n; printf "samples %d  mean %.3f mV  sigma %.3f mV\n", n, mean, sqrt((squares - n * mean * mean) / (n - 1)) }' \
+		| tee -a build/offset300.txt
 
 clean:
 	rm -rf build
