@@ -58,11 +58,11 @@ check: test sizing budget layout
 	done
 
 # records made outside CI, by hand-run targets
-crossings:
+crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml; status=$$?; \
 	cp build/signoff/crossings/spec/table.md build/crossings_table.md; exit $$status
 
-offset300:
+offset300: layout
 	$(SIGNOFF) sim signoff/crosh.toml offset --corner tt --samples 300 | tee build/offset300.txt
 	@grep -h "^offset_mv" build/signoff/crosh.sim.offset/spec/offset/*/run.log | \
 		awk '{ n++; sum += $$3; squares += $$3 * $$3 } \
