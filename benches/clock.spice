@@ -25,20 +25,29 @@ Rpd       pd_source  pd         100
 * Device under test
 * ------------------------------------------------------------------------------
 
-Xclkgen   clk pd trk trk_b hld hld_b vdd_clkgen 0 crosh_clkgen
+Xclkgen   clk pd trk hld vdd_clkgen 0 crosh_clkgen
 
 * ------------------------------------------------------------------------------
 * Load: both input switches on their hold capacitors
 * ------------------------------------------------------------------------------
 
-* trk_b and hld_b have no load because the switches take only trk and hld
 Vinput    input_source 0          0.9
 Rinput_p  input_source in_p       500
 Rinput_n  input_source in_n       500
 Xswitch_p in_p         hold_p     trk  hld  vdd  0  crosh_bootsw
 Xswitch_n in_n         hold_n     trk  hld  vdd  0  crosh_bootsw
-Xhold_p   hold_p       0          sky130_fd_pr__cap_mim_m3_1  w=32 l=32
-Xhold_n   hold_n       0          sky130_fd_pr__cap_mim_m3_1  w=32 l=32
+
+* hold capacitors as in the core, four units a side
+Xhold_p1  hold_p       0          sky130_fd_pr__cap_mim_m3_1  w=15.66 l=15.66
+Xhold_p2  hold_p       0          sky130_fd_pr__cap_mim_m3_1  w=15.66 l=15.66
+Xhold_p3  hold_p       0          sky130_fd_pr__cap_mim_m3_1  w=15.66 l=15.66
+Xhold_p4  hold_p       0          sky130_fd_pr__cap_mim_m3_1  w=15.66 l=15.66
+Xhold_n1  hold_n       0          sky130_fd_pr__cap_mim_m3_1  w=15.66 l=15.66
+Xhold_n2  hold_n       0          sky130_fd_pr__cap_mim_m3_1  w=15.66 l=15.66
+Xhold_n3  hold_n       0          sky130_fd_pr__cap_mim_m3_1  w=15.66 l=15.66
+Xhold_n4  hold_n       0          sky130_fd_pr__cap_mim_m3_1  w=15.66 l=15.66
+Cwire_p   hold_p       0          8f
+Cwire_n   hold_n       0          8f
 
 * routing to both switches, as estimated in the top cell
 Cwire_trk trk          0          15f

@@ -2,7 +2,7 @@
 * crosh_clkgen.spice   Non-overlapping track and hold phase generator
 * ------------------------------------------------------------------------------
 
-.subckt crosh_clkgen clk pd trk trk_b hld hld_b vdd vss
+.subckt crosh_clkgen clk pd trk hld vdd vss
 
 * ------------------------------------------------------------------------------
 * Input inverter and pd gating
@@ -73,18 +73,9 @@ Xhd3_p     hold_d3      hold_d2      vdd          vdd  sky130_fd_pr__pfet_01v8  
 * ------------------------------------------------------------------------------
 
 * W = 1 / 2 um gives edges well under 1 ns into two switches and the routing.
-* Each complement is driven from one stage earlier, so trk_b and hld_b
-* switch together with trk and hld and inside the same gap.
 
-* trk_b from track_d2, trk from track_d3
-Xtrkb_n    trk_b        track_d2     vss          vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-Xtrkb_p    trk_b        track_d2     vdd          vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 Xtrk_n     trk          track_d3     vss          vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 Xtrk_p     trk          track_d3     vdd          vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
-
-* hld_b from hold_d2, hld from hold_d3
-Xhldb_n    hld_b        hold_d2      vss          vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-Xhldb_p    hld_b        hold_d2      vdd          vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 Xhld_n     hld          hold_d3      vss          vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 Xhld_p     hld          hold_d3      vdd          vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 

@@ -5,7 +5,7 @@
 .subckt crosh_th vinp vinn voutp voutn clk pd ibias vdd vss
 
 * clock phases
-Xclkgen       clk pd trk trk_b hld hld_b vdd vss        crosh_clkgen
+Xclkgen       clk pd trk hld vdd vss                    crosh_clkgen
 
 * input switches, one cell for both sides
 Xswitch_p     vinp holdp trk hld vdd vss                crosh_bootsw
