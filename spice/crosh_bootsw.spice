@@ -4,10 +4,10 @@
 
 .subckt crosh_bootsw vin vout trk hld vdd vss
 
-* The NMOS whose terminals reach the boosted net or the guard's source (switch,
-* follow, track, guard, drop) sit in one isolated p-well (deep n-well at vdd)
-* tied to the bottom plate. The well follows vin in track and vss in hold, so
-* no terminal of theirs is more than the boost away from their body.
+* The NMOS whose terminals reach the boosted net (switch, follow, track, guard,
+* drop, release, reset) sit in one isolated p-well (deep n-well at vdd) tied to
+* the bottom plate. The well follows vin in track and vss in hold, so no
+* terminal of theirs is more than the boost away from their body.
 
 * Sampling switch
 * W: smallest whose estimated R_on stays under 300 ohm at ss_hot, the worst corner
@@ -20,8 +20,8 @@ xboost   top        bottom     sky130_fd_pr__cap_mim_m3_1  w=8.5  l=8.5
 
 * Bottom plate
 * follow: charges the plate's series load (about 15 fF) in a few ns
-* clear: no stronger than the gate pull-down, because a faster bottom plate left
-* the gate 1.77 V above it at the hold edge (switch bench, ss_cold)
+* clear: no longer than minimum, because a longer channel dumped its charge
+* into the plate at the track edge and took the gate net below vss (ff)
 xfollow  vin        gate       bottom    bottom  sky130_fd_pr__nfet_01v8  w=1    l=0.15
 + ad=0.29   as=0.29   pd=2.58   ps=2.58
 xclear   bottom     hld        vss       vss     sky130_fd_pr__nfet_01v8  w=1    l=0.15
@@ -53,17 +53,58 @@ xsteady  pass_gate  vdd        sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 xtrack   pass_gate  gate       bottom    bottom  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-* Gate pull-down
+* Release at the hold edge
+* The release NMOS pulls the gate net onto the bottom plate while the plate
+* still sits at vin. Its gate is kicked from the plate's level by about 0.8 vdd
+* through the kick capacitor, so its drive does not depend on vin, where the
+* hold pull-down below has only vdd - vin. Once the gate net is low, latch ties
+* the release gate to the top plate for the rest of the hold phase, which keeps
+* it within vdd of the plate while the plate is cleared. In track, reset holds
+* it on the plate.
+* kick inverter: minimum NMOS, 1 um PMOS for a fast rising edge into 27 fF
+* kick capacitor: 27 fF, four times the release gate node's other load
+* release: W = 4 um moves the gate net below vin + V_T within 0.3 ns at ss_cold
+* reset: L = 2 um, weak enough not to bleed the kick before the gate net falls
+* latch: minimum, keeps the release gate within 1.72 V of the plate while it
+* is cleared (ss_cold)
+xkick_n  kick       trk        vss       vss     sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xkick_p  kick       trk        vdd       vdd     sky130_fd_pr__pfet_01v8  w=1    l=0.15
++ ad=0.29   as=0.29   pd=2.58   ps=2.58
+xkick    release    kick       sky130_fd_pr__cap_mim_m3_1  w=3.5  l=3.5
+xrelease gate       release    bottom    bottom  sky130_fd_pr__nfet_01v8  w=4    l=0.15
++ ad=1.16   as=1.16   pd=8.58   ps=8.58
+xreset   release    gate       bottom    bottom  sky130_fd_pr__nfet_01v8  w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlatch   release    gate       top       top     sky130_fd_pr__pfet_01v8  w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* Gate pull-down in hold
 * The pull-down ends on the bottom plate rather than vss. Tied to vss, the
 * protection device took 1.95 V across it at the hold edge (switch bench, tt).
 * Its source is driven to vdd in track instead of floating one threshold below.
-* W: guard and drop keep pace with the bottom plate at the hold edge
+* rest: L = 1 um. Between hld falling and trk rising it feeds current through
+* the guard and the still-open release into the plate, while the charge PMOS
+* holds the top plate at vdd. At W = 2 um and L = 0.15 um that took a third of
+* the boost off the top plate (R_on 298 ohm at tt).
+* W: guard and drop keep pace with the bottom plate while it is cleared
 xguard   gate       vdd        pulldown  bottom  sky130_fd_pr__nfet_01v8  w=2    l=0.15
 + ad=0.58   as=0.58   pd=4.58   ps=4.58
 xdrop    pulldown   hld        bottom    bottom  sky130_fd_pr__nfet_01v8  w=2    l=0.15
 + ad=0.58   as=0.58   pd=4.58   ps=4.58
-xrest    pulldown   hld        vdd       vdd     sky130_fd_pr__pfet_01v8  w=2    l=0.15
-+ ad=0.58   as=0.58   pd=4.58   ps=4.58
+xrest    pulldown   hld        vdd       vdd     sky130_fd_pr__pfet_01v8  w=0.42 l=1   
++ ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* Well junctions
+* The p-well holds seven NMOS of 14.8 um total width in two rows with a p-tap,
+* about 10 x 7 um inside the n-well ring (70 um2, 34 um). The deep n-well
+* encloses that hole by 1.03 um (nwell.6), about 12.1 x 9.1 um (110 um2, 42 um).
+* The kit's pw2dn subcircuit stops every transient of this cell with "timestep
+* too small" (its 900e-12 ohm series resistance is divided by the area), so the
+* p-well junction is its depletion capacitance at 1 V reverse bias, taken from
+* the same model's corner parameter (cj, mj, pb, cjsw, mjsw, php of pw2dn).
+Cwell    bottom     vdd        {sw_pw_dnw_cj*1e-12*(70*0.714 + 34*0.979*0.780)}
+xdeep    vss        vdd        sky130_fd_pr__model__parasitic__diode_ps2dn  area=110  perim=42
 
 * Wire loads
 Cwire_gate  gate  vss  2f
