@@ -20,7 +20,7 @@ The four leaf cells are hand-written SPICE subcircuits in spice/, one block a fi
 | Cell | Contents |
 |---|---|
 | crosh_clkgen | Input gating, cross-coupled NOR pair with delay chains, drivers. pd forces hold. |
-| crosh_bootsw | Bootstrapped nfet_01v8 switch (W 5 um), 150 fF boost capacitor, devices on the boosted net in an isolated p-well tied to the bottom plate. |
+| crosh_bootsw | Bootstrapped nfet_01v8 switch (W 5 um), 150 fF boost capacitor, devices on the boosted net in an isolated p-well tied to the bottom plate. A release NMOS with a kicked gate pulls the gate net onto the plate at the hold edge, before the plate is cleared. |
 | crosh_core | Hold capacitors (2 pF each), nfet_01v8_lvt pair (20/1 um), R_S 70 kohm, tails of ten nfet_01v8 units over R_T 7 kohm, loads R_L 40 kohm, C_BW 1.1 pF. |
 | crosh_bias | Diode unit over R_D = 10 R_T at the 1 uA bench current, pd switch between the diode's gate and nbias with a pull-down on nbias. |
 
@@ -81,7 +81,7 @@ The top cell crosh_th has the following ports.
 | Path | Contents |
 |---|---|
 | spice/ | The four leaf cells and the top cell crosh_th |
-| benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power) and block benches (clock, switch, powerdown) |
+| benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power) and block benches (clock, switch, pedestal, powerdown) |
 | crosh/ | FFT (spectrum.py), error budget (budget.py), corner runner (kit.py), sizing scripts and tables (sizing/) |
 | signoff/ | The configuration, the copy of the locked limits and the pending list |
 | tests/ | Tests of the FFT and the budget, test inputs in tests/cases, planted faults in tests/faults |
