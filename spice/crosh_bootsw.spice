@@ -15,8 +15,8 @@ xswitch  vin        gate       vout      bottom  sky130_fd_pr__nfet_01v8  w=5   
 + ad=1.45   as=1.45   pd=10.58  ps=10.58
 
 * Boost capacitor
-* 150 fF: nine times the estimated gate-net load, so about 90 % of vdd reaches the gate
-xboost   top        bottom     sky130_fd_pr__cap_mim_m3_1  w=8.5  l=8.5
+* 227 fF: nine times the estimated gate-net load with the release, so about 90 % of vdd reaches the gate
+xboost   top        bottom     sky130_fd_pr__cap_mim_m3_1  w=10.5 l=10.5
 
 * Bottom plate
 * follow: charges the plate's series load (about 15 fF) in a few ns

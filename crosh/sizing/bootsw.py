@@ -24,13 +24,14 @@ SWITCH_L = 0.15
 WIDTH_STEP = 0.5
 WIDTH_MAX = 20.0
 
-# Gate-net devices other than the switch (um of gate width): bottom-plate
-# follower, charge PMOS and pass-gate follower.
-OTHER_GATE_WIDTH = 1.0 + 1.0 + 0.42
+# Gate-net devices other than the switch (um of gate width at L = 0.15 um):
+# bottom-plate follower, charge PMOS, pass-gate follower, and the release's
+# release latch, and the release reset (0.42/2) by gate area.
+OTHER_GATE_WIDTH = 1.0 + 1.0 + 0.42 + 0.42 + 0.42 * 2 / 0.15
 
-# Drain junctions of the pass PMOS and protection NMOS, the n-well of the
-# boosted plate and the wire, which the gate net must also lift.
-FIXED_PARASITIC = 8e-15
+# Drain junctions of the pass PMOS, protection and release NMOS, the n-well
+# of the boosted plate and the wire, which the gate net must also lift.
+FIXED_PARASITIC = 11e-15
 
 MIM_DENSITY = 2e-15
 MIM_EDGE = 0.15

@@ -21,3 +21,16 @@ The negative margins came from two places. A latch of L = 1 um or 0.5 um let the
 ## 3. Fix
 
 The restoring PMOS stays on hld but is cut to W = 0.42 um and L = 1 um, which holds R_on at tt to about 190 ohm. The latch is minimum size and the clear device keeps its first size (W = 1 um, L = 0.15 um). The last row of the table was kept.
+
+## 4. Boost capacitor
+
+The release, its reset and latch and the release's drain junction add to the gate net, so C_B of 150 fF left about 85 % of vdd on the gate, and the switch bench read ron_ohm = 282.6 at ss_hot, 6 % under the limit. crosh/sizing/bootsw.py now counts those devices and sets C_B to 227 fF (w = l = 10.5 um). The table below gives the switch and pedestal benches (`signoff sim`) with each C_B.
+
+| C_B | Figure | tt | ss_hot | ss_cold | ff |
+|---|---|---|---|---|---|
+| 150 fF | ron_ohm | 193.4 | 282.6 | 203.8 | 132.1 |
+| 150 fF | stress_margin_mv | 11.3 | 16.1 | 20.8 | 10.2 |
+| 227 fF | ron_ohm | 176.9 | 255.7 | 182.9 | 119.4 |
+| 227 fF | stress_margin_mv | 19.3 | 22.4 | 13.8 | 16.9 |
+| 227 fF | diff_pedestal_mv | 0.42 | 0.39 | 0.40 | 0.46 |
+| 227 fF | gate_lead_mv | -884 | -765 | -691 | -934 |
