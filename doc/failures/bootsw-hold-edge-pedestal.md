@@ -25,7 +25,7 @@ The driver's share of the differential pedestal fell from 6.6 mV to 0.07 mV. The
 
 ## 4. Gate lead, not met
 
-The switch bench reads the gate against vin + V_T at the moment the bottom plate has moved 10 mV from its level at the trk edge, at 1.1 V input. The row switch_gate_lead is not met: the switch bench printed gate_lead_mv of -781 (tt), -677 (ss_hot), -605 (ss_cold) and -818 (ff). Three designs were tried, each in a block deck of one switch driven by crosh_clkgen at tt with 1.1 V through 500 ohm.
+The switch bench reads the gate against vin + V_T at the moment the bottom plate has moved 10 mV from its level at the trk edge, at 1.1 V input. The row switch_gate_lead is not met: the switch bench printed gate_lead_mv of -781 (tt), -677 (ss_hot), -605 (ss_cold) and -818 (ff). Three designs were tried, each in a block deck of one switch driven by crosh_clkgen at tt with 1.1 V through 500 ohm. Each has its own record in doc/failures/gate-lead/. With C_B later raised to 227 fF, the switch bench printed -884 (tt), -765 (ss_hot), -691 (ss_cold) and -934 (ff).
 
 | Attempt | Where the gate net's charge goes | Plate or input movement before the switch opens | Lead (mV) |
 |---|---|---|---|
