@@ -42,7 +42,7 @@ build/gds/crosh_core.gds: layout/crosh_core.py layout/crosh_devices.tcl spice/cr
 
 # spectrum plot of the last sign-off run at tt, and the drawn core
 plots: layout
-	$(PYTHON) -m crosh.plots build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, schematic"
+	$(PYTHON) -m crosh.plots build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, extracted core"
 	$(PYTHON) layout/plot_core.py build/gds/crosh_core.gds doc/crosh_core_layout.png
 
 test:
