@@ -74,7 +74,7 @@ The drawn core is shown below (doc/crosh_core_layout.png, drawn by `make plots`)
 
 ## 3. Setup
 
-The project needs ngspice, the SKY130 kit under $PDK_ROOT (sky130A, with libs.tech/combined), Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk, Magic for the kit's device generators, and the sign-off command `signoff`. Two commands cover normal use.
+The project needs ngspice, the SKY130 kit under $PDK_ROOT (sky130A, with libs.tech/combined), Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk, Magic for the kit's device generators, netgen and KLayout for the layout checks, and the sign-off command `signoff`. Two commands cover normal use.
 
 | Command | What it does |
 |---|---|
