@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-`signoff sim signoff/crosh.toml switch --corner ss_cold`, after the gate pull-down was moved onto the bottom plate, with the bottom-plate clear NMOS at W = 2 um, the protection and pull-down NMOS at W = 1 um, switch W = 8 um and C_B 186 fF. The bench printed stress_margin_mv = -50. The largest pair was the gate net against the bottom plate, 1.77 V against a limit of 1.72 V, which is the gate-source voltage of the bottom-plate follower and of the pass-gate follower.
+`signoff sim signoff/crosh.toml switch --corner ss_cold`, after the gate pull-down was moved onto the bottom plate, with the bottom-plate clear NMOS at W = 2 um, the protection and pull-down NMOS at W = 1 um, switch W = 8 um and C_B 186 fF. The bench printed stress_margin_mv = -50. The largest pair was the gate net against the bottom plate, 1.77 V against a limit of 1.72 V, which is the gate-source voltage of the bottom-plate follower and of the pass-gate follower. Every figure in this note is from the schematic, simulated in ngspice.
 
 ## 2. Cause
 

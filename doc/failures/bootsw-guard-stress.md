@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-`signoff sim signoff/crosh.toml switch --corner tt` with the gate pull-down ending on vss (switch W = 8 um, C_B 186 fF). The bench printed v_stress_max = 1.949 V, 49 mV over vdd + 0.1 V, and the per-pair breakdown of the same deck put it on the protection NMOS, from drain to source in the twice-full-scale instance.
+`signoff sim signoff/crosh.toml switch --corner tt` with the gate pull-down ending on vss (switch W = 8 um, C_B 186 fF). The bench printed v_stress_max = 1.949 V, 49 mV over vdd + 0.1 V, and the per-pair breakdown of the same deck put it on the protection NMOS, from drain to source in the twice-full-scale instance. Every figure in this note is from the schematic, simulated in ngspice.
 
 ## 2. Cause
 

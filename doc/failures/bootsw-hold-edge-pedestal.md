@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-`signoff sim signoff/crosh.toml pedestal --corner tt` with the first release's switch, in which the gate pull-down (guard and drop, drop gated by hld) ends on the bottom plate. The bench drives both switches from crosh_clkgen at DC levels of 0.7 to 1.1 V through 500 ohm into the core's hold capacitors and reads the held values 400 ns after each hold edge. It printed diff_pedestal_mv = 6.81. The same deck with a 1 ohm source, run once outside sign-off, printed 0.24.
+`signoff sim signoff/crosh.toml pedestal --corner tt` with the first release's switch, in which the gate pull-down (guard and drop, drop gated by hld) ends on the bottom plate. The bench drives both switches from crosh_clkgen at DC levels of 0.7 to 1.1 V through 500 ohm into the core's hold capacitors and reads the held values 400 ns after each hold edge. It printed diff_pedestal_mv = 6.81. The same deck with a 1 ohm source, run once outside sign-off, printed 0.24. Every figure in this note is from the schematic, simulated in ngspice.
 
 ## 2. Cause
 

@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-`signoff sim signoff/crosh.toml switch` at the four corners, during the hold-edge repair (see the note on the pedestal that depended on the input level and the driver). The first version with the release printed ron_ohm = 298 at tt, against 171 before. With that mended, stress_margin_mv read -177 at tt. Later variants of the latch and clear sizes read as follows.
+`signoff sim signoff/crosh.toml switch` at the four corners, during the hold-edge repair (see the note on the pedestal that depended on the input level and the driver). The first version with the release printed ron_ohm = 298 at tt, against 171 before. With that mended, stress_margin_mv read -177 at tt. Later variants of the latch and clear sizes read as follows. Every figure in this note is from the schematic, simulated in ngspice.
 
 | Latch L (um) | Clear L (um) | tt | ss_hot | ss_cold | ff |
 |---|---|---|---|---|---|

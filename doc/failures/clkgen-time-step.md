@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-The first bring-up of crosh_clkgen was run at tt with an estimated 60 fF on each phase output in place of the switches, and a transient step of 0.5 ns. The same circuit was then run with steps of 0.1 ns and 20 ps. The hold-edge gap read as follows.
+The first bring-up of crosh_clkgen was run at tt with an estimated 60 fF on each phase output in place of the switches, and a transient step of 0.5 ns. The same circuit was then run with steps of 0.1 ns and 20 ps. The hold-edge gap read as follows. Every figure in this note is from the schematic, simulated in ngspice.
 
 | Transient step | Hold-edge gap (ns) | Track-edge gap (ns) |
 |---|---|---|

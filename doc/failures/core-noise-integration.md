@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-The first two versions of the noise bench at tt (`signoff sim signoff/crosh.toml noise --corner tt`) printed input_noise_uv = 30625 and then 13521, against an expected figure near 170.
+The first two versions of the noise bench at tt (`signoff sim signoff/crosh.toml noise --corner tt`) printed input_noise_uv = 30625 and then 13521, against an expected figure near 170. Every figure in this note is from the schematic, simulated in ngspice.
 
 ## 2. Cause
 

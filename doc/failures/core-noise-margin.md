@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-The noise bench of the 10 uA core was run at the crossings of the ranges (`signoff sim crossings/crossings.toml noise --corner C`). It printed input_noise_uv = 196.5 at ss_low_1v62_hot, 196.4 at ss_low_1v98_hot and 198.2 at ff_low_1v62_hot, against the 200 uV limit. At the locked corners it read at most 178.9 (ss_hot).
+The noise bench of the 10 uA core was run at the crossings of the ranges (`signoff sim crossings/crossings.toml noise --corner C`). It printed input_noise_uv = 196.5 at ss_low_1v62_hot, 196.4 at ss_low_1v98_hot and 198.2 at ff_low_1v62_hot, against the 200 uV limit. At the locked corners it read at most 178.9 (ss_hot). Every figure in this note is from the schematic core with its estimated wire loads, before the core was drawn.
 
 ## 2. Cause
 

@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-The first sizing run (`python3 -m crosh.sizing.core`) used a tail unit of W = 2 um and L = 4 um, which puts the unit near gm/ID 14. It found no tail drop that passed the ss_cold check, and at the smallest drop it reported the following.
+The first sizing run (`python3 -m crosh.sizing.core`) used a tail unit of W = 2 um and L = 4 um, which puts the unit near gm/ID 14. It found no tail drop that passed the ss_cold check, and at the smallest drop it reported the following. Every figure in this note is from the schematic, simulated in ngspice.
 
 | Quantity | Value |
 |---|---|

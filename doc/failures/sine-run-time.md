@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-The first sign-off run of the sine bench at tt wrote no SFDR. The post step stopped with "could not convert string to float", because the file that should have held the deck's start time was empty.
+The first sign-off run of the sine bench at tt wrote no SFDR. The post step stopped with "could not convert string to float", because the file that should have held the deck's start time was empty. Every figure in this note is from the schematic, simulated in ngspice.
 
 ## 2. Cause
 

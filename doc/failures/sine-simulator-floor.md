@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-After the switch was resized to W = 5 um, the sign-off run at reltol 1e-4 printed sfdr_db = 65.96 at tt and 61.36 at ss_cold, with the worst spur on the third harmonic (bin 61), against 74.3 at tt before the change. The power-down bench read a fourth-sample error of 0.087 mV at tt with a constant input, where every held sample should be the same.
+After the switch was resized to W = 5 um, the sign-off run at reltol 1e-4 printed sfdr_db = 65.96 at tt and 61.36 at ss_cold, with the worst spur on the third harmonic (bin 61), against 74.3 at tt before the change. The power-down bench read a fourth-sample error of 0.087 mV at tt with a constant input, where every held sample should be the same. Every figure in this note is from the schematic, simulated in ngspice.
 
 ## 2. Cause
 

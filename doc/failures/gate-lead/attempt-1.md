@@ -6,7 +6,7 @@ A release NMOS (W = 4 um) pulls the gate net onto the bottom plate at the hold e
 
 ## 2. Run
 
-A block deck of one crosh_bootsw driven by crosh_clkgen at tt, with 1.1 V through 500 ohm into the core's hold capacitor units, then the switch bench at the four corners (`signoff sim signoff/crosh.toml switch --corner C`).
+A block deck of one crosh_bootsw driven by crosh_clkgen at tt, with 1.1 V through 500 ohm into the core's hold capacitor units, then the switch bench at the four corners (`signoff sim signoff/crosh.toml switch --corner C`). Every figure in this note is from the schematic, simulated in ngspice.
 
 ## 3. Result
 

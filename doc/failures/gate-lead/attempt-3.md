@@ -6,7 +6,7 @@ The pass PMOS is turned off first by kicking its gate up to the top plate, and t
 
 ## 2. Run
 
-A block deck of one crosh_bootsw driven by crosh_clkgen at tt, with 1.1 V through 500 ohm into the core's hold capacitor units. The deck was not kept.
+A block deck of one crosh_bootsw driven by crosh_clkgen at tt, with 1.1 V through 500 ohm into the core's hold capacitor units. The deck was not kept. Every figure in this note is from the schematic, simulated in ngspice.
 
 ## 3. Result
 
