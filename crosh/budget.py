@@ -45,6 +45,11 @@ def ktc_noise(capacitance, temp_c):
     return math.sqrt(BOLTZMANN * (temp_c + KELVIN) / capacitance)
 
 
+def differential_ktc_noise(capacitance, temp_c):
+    """Sampled noise of the two hold capacitors, differential, V rms."""
+    return math.sqrt(2) * ktc_noise(capacitance, temp_c)
+
+
 def tail_current_density(gm_tail, gamma_tail, r_tail, temp_c):
     """Output noise current of a degenerated tail (device and R_T), A^2/Hz."""
     loop = 1 + gm_tail * r_tail
@@ -73,15 +78,20 @@ def noise_bandwidth(r_load, c_out):
     return 1 / (4 * r_load * c_out)
 
 
+def band_power(density, low=NOISE_FLOOR, high=NOISE_CEILING):
+    """Integral of a density in V^2/Hz, a function of frequency, from low to high, V^2."""
+
+    def per_log_frequency(log_f):
+        f = math.exp(log_f)
+        return f * density(f)
+
+    value, _ = integrate.quad(per_log_frequency, math.log(low), math.log(high), limit=400)
+    return value
+
+
 def flicker_power(density_1k, exponent, pole, low=NOISE_FLOOR, high=NOISE_CEILING):
     """Integral of density_1k (1 kHz / f)^exponent through a one-pole roll-off, V^2."""
-
-    def density(log_f):
-        f = math.exp(log_f)
-        return f * density_1k * (1e3 / f) ** exponent / (1 + (f / pole) ** 2)
-
-    value, _ = integrate.quad(density, math.log(low), math.log(high), limit=200)
-    return value
+    return band_power(lambda f: density_1k * (1e3 / f) ** exponent / (1 + (f / pole) ** 2), low, high)
 
 
 def flicker_density_1k(design):
@@ -135,12 +145,17 @@ def pair_transfer(v_id, i_tail, r_s, gm_over_id, slope, temp_c):
     return 2 * i_1 - 2 * i_tail
 
 
+def harmonic_dbc(transfer, amplitude, order=3, points=64):
+    """Harmonic of a static transfer for a sine of this amplitude, dBc."""
+    phase = 2 * np.pi * np.arange(points) / points
+    output = [transfer(amplitude * math.sin(p)) for p in phase]
+    spectrum = np.abs(np.fft.rfft(output))
+    return 20 * math.log10(spectrum[order] / spectrum[1])
+
+
 def pair_hd3(amplitude, i_tail, r_s, gm_over_id, slope, temp_c, points=64):
     """Third harmonic of the pair's output current for a differential sine, dBc."""
-    phase = 2 * np.pi * np.arange(points) / points
-    current = [pair_transfer(amplitude * math.sin(p), i_tail, r_s, gm_over_id, slope, temp_c) for p in phase]
-    spectrum = np.abs(np.fft.rfft(current))
-    return 20 * math.log10(spectrum[3] / spectrum[1])
+    return harmonic_dbc(lambda v_id: pair_transfer(v_id, i_tail, r_s, gm_over_id, slope, temp_c), amplitude, 3, points)
 
 
 # ------------------------------------------------------------------------------
@@ -173,6 +188,7 @@ def pedestal_mismatch(switch_w, switch_l, c_hold):
 
 
 def settle_residual(step, tau, time=SETTLE_TIME):
+    """What is left of a step at the output after this time, V."""
     return step * math.exp(-time / tau)
 
 
@@ -213,7 +229,7 @@ def report(corner_name):
     lines.append(f"corner {corner_name}: {corner['process']}, {corner['vdd']:g} V, {temp:g} C")
     lines.append("")
     lines.append("noise (differential, uV rms)")
-    ktc = math.sqrt(2) * ktc_noise(c_hold, temp)
+    ktc = differential_ktc_noise(c_hold, temp)
     thermal = buffer_thermal_density(design, temp)
     bandwidth = noise_bandwidth(design["r_l"], c_out)
     pole = 1 / (2 * math.pi * tau)

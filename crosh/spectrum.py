@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# spectrum.py   SFDR and THD of a coherent held record
+# spectrum.py   SFDR, THD and SNDR of a coherent held record
 # ------------------------------------------------------------------------------
 import argparse
 import os
@@ -24,7 +24,7 @@ def fold(bin_index, points):
 
 
 def analyse(samples, points=POINTS, fundamental=None):
-    """SFDR, THD, worst spur and fundamental of one coherent record, rectangular window."""
+    """SFDR, THD, SNDR, worst spur and fundamental of one coherent record, rectangular window."""
     record = np.asarray(samples, dtype=float)
     if record.ndim != 1:
         raise RecordError("record must be one column of samples")
@@ -52,6 +52,12 @@ def analyse(samples, points=POINTS, fundamental=None):
     spur_bin = int(np.argmax(spurs))
     spur = spurs[spur_bin]
 
+    # one-sided power, so the Nyquist bin counts once and every other bin twice
+    weight = np.full(power.size, 2.0)
+    if points % 2 == 0:
+        weight[-1] = 1.0
+    residue = np.sum(weight * spurs) / 2.0
+
     harmonic_bins = {fold(order * fundamental, points) for order in range(2, HARMONICS + 1)}
     harmonic_bins.discard(0)
     harmonic_bins.discard(fundamental)
@@ -62,6 +68,7 @@ def analyse(samples, points=POINTS, fundamental=None):
     return {
         "sfdr_db": 10.0 * np.log10(carrier / spur) if spur > 0.0 else float("inf"),
         "thd_db": 10.0 * np.log10(distortion / carrier) if distortion > 0.0 else float("-inf"),
+        "sndr_db": 10.0 * np.log10(carrier / residue) if residue > 0.0 else float("inf"),
         "spur_bin": spur_bin,
         "fundamental_bin": fundamental,
         "amplitude": scale * np.sqrt(carrier),
