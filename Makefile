@@ -40,9 +40,11 @@ build/gds/crosh_core.gds: layout/crosh_core.py layout/crosh_devices.tcl spice/cr
 		../../layout/crosh_devices.tcl < /dev/null > magic.log 2>&1
 	$(PYTHON) layout/crosh_core.py --build $(DEVICES) --gds $@
 
-# spectrum plot of the last sign-off run at tt, and the drawn core
+# spectrum, step and noise plots of the last sign-off run at tt, and the drawn core
 plots: layout
-	$(PYTHON) -m crosh.plots build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, extracted core"
+	$(PYTHON) -m crosh.plots spectrum build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, extracted core"
+	$(PYTHON) -m crosh.plots step build/signoff/crosh/spec/step/tt/step.txt doc/step_response_tt.png --title "tt, extracted core"
+	$(PYTHON) -m crosh.plots noise build/signoff/crosh/spec/noise/tt/density.txt doc/noise_density_tt.png --title "tt, extracted core"
 	$(PYTHON) layout/plot_core.py build/gds/crosh_core.gds doc/crosh_core_layout.png
 
 test:

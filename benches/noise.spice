@@ -121,5 +121,20 @@ if c_hold > 0 and power_1k > 0 and power_10k > 0 and gain > 0 and t_kelvin > 0
 else
   echo "noise bench: a measurement failed, no figures"
 end
+
+* ------------------------------------------------------------------------------
+* Input-referred density
+* ------------------------------------------------------------------------------
+
+* The first noise run leaves its spectra in noise1 and its totals in noise2, so
+* the 1 kHz spectra are read from noise1 by name.
+if gain > 0
+  setplot new
+  let density_frequency = noise1.frequency
+  settype frequency density_frequency
+  setscale density_frequency
+  let density = noise1.onoise_spectrum / $gain_value
+  wrdata density.txt density
+end
 .endc
 .end

@@ -43,5 +43,14 @@ let rising = 1e3 * rising
 let falling = 1e3 * falling
 echo "settle_rising_mv = $&rising"
 echo "settle_falling_mv = $&falling"
+
+* differential output from 2.9 us to 4.2 us, through the first hold edge and read
+set lin = $curplot
+setplot new
+let response_time = {$lin}.time[2900,4200]
+settype time response_time
+setscale response_time
+let response = {$lin}.difference[2900,4200]
+wrdata step.txt response
 .endc
 .end
