@@ -26,6 +26,8 @@ The four leaf cells are hand-written SPICE subcircuits in spice/, one block a fi
 
 ## 2. Results
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at each corner with its source and run.
+
 The table below gives the figures of the sign-off run `signoff run signoff/crosh.toml` of `bash .ci/run` on a clean clone of commit 7f054be. Every figure is from ngspice at the four locked corners, with crosh_core extracted from its layout (capacitance only) and the other blocks from their schematics, which signoff labels "on the schematic". The worst corner is named.
 
 | Row | Limit | Figure | Worst corner | Status |
