@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEVICES  := build/layout
 
-.PHONY: all tables sizing budget sim layout plots test check crossings offset300 clean
+.PHONY: all tables sizing budget sim layout plots curves test check crossings offset300 clean
 
 all: sizing budget
 
@@ -46,6 +46,16 @@ plots: layout
 	$(PYTHON) -m crosh.plots step build/signoff/crosh/spec/step/tt/step.txt doc/step_response_tt.png --title "tt, extracted core"
 	$(PYTHON) -m crosh.plots noise build/signoff/crosh/spec/noise/tt/density.txt doc/noise_density_tt.png --title "tt, extracted core"
 	$(PYTHON) layout/plot_core.py build/gds/crosh_core.gds doc/crosh_core_layout.png
+
+# model curves at tt and at ff, the corner of the lowest transistor SFDR
+MODEL_RUN := build/signoff/crosh.sim.model/spec/model
+curves: layout
+	mkdir -p build/curves
+	$(SIGNOFF) sim signoff/crosh.toml model --corner tt
+	cp $(MODEL_RUN)/tt/model.json build/curves/tt.json
+	$(SIGNOFF) sim signoff/crosh.toml model --corner ff
+	cp $(MODEL_RUN)/ff/model.json build/curves/ff.json
+	$(PYTHON) -m crosh.model curves build/curves/tt.json build/curves/ff.json --out doc
 
 test:
 	$(PYTHON) -m pytest -q tests

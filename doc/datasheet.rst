@@ -160,9 +160,11 @@ ss_hot and ff.
 4. Performance
 ==============
 
-Every figure in this section was simulated in ngspice by the sign-off run of
-commit 3ae7bbf, which ran ``signoff run signoff/crosh.toml`` and
-``signoff run signoff/crosh_core.toml``. In that run crosh_core is simulated
+The transistor figures of this section were simulated in ngspice by the
+sign-off run of commit 3ae7bbf, which ran ``signoff run signoff/crosh.toml``
+and ``signoff run signoff/crosh_core.toml``. The model rows come from the model
+bench, which that commit did not yet have, run at tt and ff on commit 5fffaae
+(section 4.4). The circuit is the same in both commits. In each run crosh_core is simulated
 as extracted from its layout (capacitance only), and crosh_clkgen, crosh_bootsw
 and crosh_bias from their schematics. The sign-off tool labels every figure of
 signoff/crosh.toml "on the schematic", although its whole-circuit benches hold
@@ -257,14 +259,15 @@ A dash marks a row that is not held at tt.
      - extracted core, other blocks schematic
      - sign-off run of commit 3ae7bbf
    * - Model against transistors on SFDR (model_agreement)
-     - Error model against the transistors, tt only
+     - Magnitude of the model's SFDR less the transistor SFDR of the sine
+       bench at the same corner, tt only
      - ≤ 3 dB
-     - TBD-MODEL
-     - TBD-MODEL
-     - TBD-MODEL
-     - TBD-MODEL
-     - model
-     - TBD-MODEL
+     - 0.11 dB
+     - 0.11 dB
+     - 0.11 dB
+     - tt
+     - model, and transistors with the extracted core
+     - model bench run of commit 5fffaae
    * - SFDR stretch goal (sfdr_stretch)
      - As sfdr, four corners
      - ≥ 56 dB
@@ -275,17 +278,17 @@ A dash marks a row that is not held at tt.
      - extracted core, other blocks schematic
      - sign-off run of commit 3ae7bbf
    * - SNDR of the model with noise (sndr_model, stretch)
-     - Error model with noise, tt only
+     - Error model with kT/C and buffer noise, 4096 points, full scale near
+       Nyquist, tt only
      - ≥ 52 dB
-     - TBD-MODEL
-     - TBD-MODEL
-     - TBD-MODEL
-     - TBD-MODEL
+     - 59.4 dB
+     - 59.4 dB
+     - 59.4 dB
+     - tt
      - model
-     - TBD-MODEL
+     - model bench run of commit 5fffaae
 
-Every transistor row of the specification is met, the stretch SFDR goal
-included. The worst spur is the third harmonic (bin 61) at every corner. At
+Every row of the specification is met, both stretch goals included. The worst spur is the third harmonic (bin 61) at every corner. At
 ss_hot SFDR reads 96.4 dB because the switch's and the buffer's third-order
 terms nearly cancel there.
 
@@ -397,14 +400,15 @@ tt, ss_hot and ff.
      - extracted core, bias schematic
      - sign-off run of commit 3ae7bbf
    * - Model SFDR (model_sfdr)
-     - The error model's own SFDR, tt only
+     - The error model's own SFDR, 4096 points, full scale near Nyquist, tt
+       only
      - ≥ 48 dB
-     - TBD-MODEL
-     - TBD-MODEL
-     - TBD-MODEL
-     - TBD-MODEL
+     - 72.5 dB
+     - 72.5 dB
+     - 72.5 dB
+     - tt
      - model
-     - TBD-MODEL
+     - model bench run of commit 5fffaae
    * - Area (crosh_core.area_um2)
      - Drawn crosh_core
      - none
@@ -420,7 +424,8 @@ and stands as out of reach after three designs. Its records are the three
 gate-lead attempts among the design failure notes. The differential pedestal
 that the row guards stays under 0.5 mV at every corner. Two planted faults of
 signoff/crosh.toml (pd_switch_in_ibias, rs_quarter_length) and one of
-signoff/crosh_core.toml (pair_drain_crossed) were caught in the same run.
+signoff/crosh_core.toml (pair_drain_crossed) were caught in the same run. The
+model fault bias_diode_wide is described in section 4.4.
 
 4.3 Other bench figures
 -----------------------
@@ -475,7 +480,103 @@ below, from the same run.
      - switch
      - schematic (clock generator and switches)
 
-4.4 Crossings and 300-sample offset
+4.4 Error model
+---------------
+
+The error model (crosh/model.py) is one bench of signoff/crosh.toml. At the
+run's corner it simulates four block runs through the same models and netlist
+as the other benches: the switch's held value for eleven DC levels across
+twice full scale, read 400 ns after a hold edge of crosh_clkgen's phases
+through 500 ohm; the buffer's DC transfer with the hold nodes driven by a
+balun; the buffer's .noise density to 100 MHz with the hold-node capacitance;
+and the output time constant from a 10 mV step on the hold nodes. Each transfer
+is fitted to a polynomial (fifth order for the switch, ninth for the buffer)
+with its signs, so that third-order terms of the two blocks add or cancel as
+they do on the transistors. The model composes the two, adds 2kT/C at the hold
+nodes and the buffer's sampled noise at the output from a seeded generator,
+keeps the settling residue of the previous sample, and takes SFDR, THD and
+SNDR of a 4096-point coherent record at 492 kHz. The same bench runs the sine
+bench's deck at that corner. Its figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ff
+     - Unit
+   * - Model SFDR
+     - 72.46
+     - 66.38
+     - dB
+   * - Model THD
+     - -72.14
+     - -66.30
+     - dB
+   * - Model SNDR
+     - 59.42
+     - 59.26
+     - dB
+   * - Transistor SFDR, sine bench deck
+     - 72.57
+     - 66.47
+     - dB
+   * - Difference in magnitude
+     - 0.11
+     - 0.09
+     - dB
+   * - Switch gain, held against input
+     - 0.9981
+     - 0.9979
+     -
+   * - Switch third harmonic at full scale
+     - -119.2
+     - -119.4
+     - dBc
+   * - Buffer gain
+     - 0.8834
+     - 0.8673
+     -
+   * - Buffer third harmonic at full scale
+     - -72.66
+     - -66.44
+     - dBc
+   * - Common-mode pedestal
+     - -1.47
+     - -0.65
+     - mV
+   * - Output time constant
+     - 98.0
+     - 72.9
+     - ns
+   * - Hold-node capacitance
+     - 2.204
+     - 1.965
+     - pF
+   * - 2kT/C noise
+     - 61.3
+     - 57.2
+     - uV
+   * - Buffer noise, input-referred
+     - 134.5
+     - 126.3
+     - uV
+
+The figures come from ``signoff sim signoff/crosh.toml model`` at tt and at ff
+on commit 5fffaae, with crosh_core extracted and the other blocks from their
+schematics. At both corners the buffer sets the SFDR, and the switch's held
+value is linear to better than -119 dBc.
+
+A slip in the bias moves the model and the transistors together, so the
+agreement row alone can't catch it. The planted fault bias_diode_wide draws the
+bias diode ten times wider than a tail unit, which cuts the tail current to
+about a third. With it the model bench at tt read a model SFDR of 43.2 dB
+against 43.3 dB on the transistors (0.12 dB apart), so the model_sfdr row
+fails while model_agreement still passes. That run was made with the patch
+applied to a copy of commit 5ab5810.
+
+4.5 Crossings and 300-sample offset
 -----------------------------------
 
 The shortest bench of each block (clock, switch, pedestal, step, noise and
@@ -530,37 +631,44 @@ the specification's 4 mV. The record is the CROSH offset record, 300 samples.
 
    Held output spectrum at tt, 128 points at 1 MS/s (doc/sine_spectrum_tt.png).
    Extracted core, other blocks schematic. Drawn by ``make plots`` from the
-   held record at tt of the sign-off run of commit 7f054be, whose SFDR
-   (72.6 dB) the sign-off run of commit 3ae7bbf repeats.
+   held record at tt of the sign-off run of commit 3ae7bbf.
 
 .. figure:: step_response_tt.png
 
-   Differential output through the 0.4 V steps of the step bench at tt
-   (doc/step_response_tt.png). Extracted core, other blocks schematic, step
-   bench at tt on commit 3ae7bbf.
+   Differential output through the first 0.4 V step of the step bench at tt,
+   with the hold edge and the read marked (doc/step_response_tt.png).
+   Extracted core, other blocks schematic, from ``signoff sim`` of the step
+   bench at tt on commit ca89140, whose figures equal those of the sign-off
+   run of commit 3ae7bbf.
 
 .. figure:: noise_density_tt.png
 
-   Input-referred noise density at tt (doc/noise_density_tt.png), from .noise
-   on the noise bench's circuit. Extracted core, bias schematic, commit
-   3ae7bbf.
+   Input-referred buffer noise density at tt (doc/noise_density_tt.png), the
+   output density of .noise over the DC gain. Extracted core, bias schematic,
+   from ``signoff sim`` of the noise bench at tt on commit ca89140, whose
+   figures equal those of the sign-off run of commit 3ae7bbf.
 
 .. figure:: model_sfdr_level.png
 
-   SFDR and SNDR against input level at tt and ff
-   (doc/model_sfdr_level.png). Error model, run TBD-MODEL.
+   SFDR and SNDR of the error model against input level at 492 kHz, at tt and
+   ff (doc/model_sfdr_level.png). Below the peak near -4 dBFS (tt) and -6 dBFS
+   (ff) the largest spur is a bin of the noise floor, so SFDR falls with the
+   level there. Drawn by
+   ``make curves`` from the model bench runs of section 4.4.
 
 .. figure:: model_sfdr_frequency.png
 
-   SFDR and SNDR against input frequency at tt and ff
-   (doc/model_sfdr_frequency.png). Error model, run TBD-MODEL.
+   SFDR and SNDR of the error model against input frequency at full scale, at
+   tt and ff (doc/model_sfdr_frequency.png). The model's transfers are static,
+   so only the settling residue depends on frequency. The spread of about 1 dB
+   comes from the noise that falls in the third harmonic's bin. Drawn by
+   ``make curves`` from the model bench runs of section 4.4.
 
 .. figure:: crosh_core_layout.png
 
-   Drawn crosh_core with its device groups (doc/crosh_core_layout.png).
-   Layout, plotted by ``make plots`` at commit 7e7d673. The layout signed off
-   in the run of commit 3ae7bbf has since gained small via and strap changes
-   that the plot does not show.
+   Drawn crosh_core with its device groups (doc/crosh_core_layout.png),
+   plotted by ``make plots`` from the layout that the sign-off run of commit
+   3ae7bbf checked.
 
 6. Power-down and wake-up
 =========================
@@ -676,9 +784,15 @@ The following was not verified, for the reasons given.
   the switch.
 * The gate-lead row is unmet at every corner and crossing, after three
   designs.
-* The error model is not built, so the model agreement row, the model's SNDR
-  stretch row, the model's own SFDR row and the model fault have no figure
-  (TBD-MODEL).
+* The error model's transfers are static. The switch's tracking during the
+  track phase (its on-resistance against the source) and any charge injection
+  that depends on the input's slope are not in the model. The model was run
+  at tt and ff, where it agreed with the transistors within 0.11 dB, and not
+  at ss_hot or ss_cold. At ss_hot the transistors read 96.4 dB because the
+  third-order terms cancel there.
+* The model draws the buffer's sampled noise white, from the integral of its
+  .noise density, so the flicker share (2.1 % of the noise power at tt in the
+  noise bench) is not correlated from sample to sample.
 * Mismatch is simulated only by the offset bench, at tt. The core's own
   sign-off simulates no mismatch.
 * The crossings and the 300-sample offset run were made outside CI on the

@@ -15,7 +15,7 @@ CROSH is a fully differential track-and-hold for the I/Q baseband ADCs of a low-
  ibias, pd --[crosh_bias]------> nbias to both tails
 ```
 
-The four leaf cells are hand-written SPICE subcircuits in spice/, one block a file, and spice/crosh_th.spice wires them together with the estimated wire loads between blocks. crosh_core is drawn (section 2.2), and every whole-circuit bench simulates it as extracted from its layout. The other three blocks are simulated from their schematics with estimated wire loads.
+The four leaf cells are hand-written SPICE subcircuits in spice/, one block a file, and spice/crosh_th.spice wires them together with the estimated wire loads between blocks. crosh_core is drawn (section 2.3), and every whole-circuit bench simulates it as extracted from its layout. The other three blocks are simulated from their schematics with estimated wire loads.
 
 | Cell | Contents |
 |---|---|
@@ -28,7 +28,7 @@ The four leaf cells are hand-written SPICE subcircuits in spice/, one block a fi
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at each corner with its source and run.
 
-The table below gives the figures of the sign-off run `signoff run signoff/crosh.toml` of `bash .ci/run` on a clean clone of commit 7f054be. Every figure is from ngspice at the four locked corners, with crosh_core extracted from its layout (capacitance only) and the other blocks from their schematics, which signoff labels "on the schematic". The worst corner is named.
+The table below gives the figures of the sign-off run `signoff run signoff/crosh.toml` on a clean clone of commit 3ae7bbf, which repeated those of the CI run of commit 7f054be. Every transistor figure is from ngspice at the four locked corners, with crosh_core extracted from its layout (capacitance only) and the other blocks from their schematics, which signoff labels "on the schematic". The three model rows come from `signoff sim signoff/crosh.toml model --corner tt` on commit 5fffaae, whose circuit is that of 3ae7bbf. The worst corner is named.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
@@ -39,8 +39,10 @@ The table below gives the figures of the sign-off run `signoff run signoff/crosh
 | Hold droop over 1 us, ff at 85 C | at most 0.5 mV | 0.0003 mV | ff, 85 C | met |
 | Offset sigma, 30 fixed-seed samples | at most 4 mV | 2.18 mV | tt | met |
 | Power at 1 MS/s | at most 60 uW | 52.2 uW | tt | met |
-| Model against transistors on SFDR | at most 3 dB | none | | open, the model is not built |
+| Model against transistors on SFDR | at most 3 dB | 0.11 dB (model 72.46, transistors 72.57 dB) | tt | met |
 | SFDR stretch goal | at least 56 dB | 66.5 dB | ff | met (stretch) |
+| SNDR of the error model with noise | at least 52 dB | 59.4 dB | tt | met (stretch) |
+| SFDR of the error model | at least 48 dB | 72.5 dB | tt | met |
 | Non-overlap gap, both switches as load | at least 0.5 ns | 0.67 ns | ff | met |
 | Larger non-overlap gap | at most 3 ns | 1.52 ns | ss_hot | met |
 | Switch on-resistance, full-scale range | at most 300 ohm | 256 ohm | ss_hot | met |
@@ -54,11 +56,15 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 
 ![Held output spectrum at tt](doc/sine_spectrum_tt.png)
 
-### 2.1 Crossings and mismatch
+### 2.1 Error model
+
+crosh/model.py is the model bench of signoff/crosh.toml. At the run's corner it simulates the switch's held value at DC levels across twice full scale, the buffer's DC transfer with a balun on the hold nodes, the buffer's .noise density and hold capacitance, and the output time constant, through the same models and netlist as every other bench. It fits each transfer to a polynomial, composes the switch and the buffer with their signs, adds 2kT/C and buffer noise from a seeded generator and the settling residue, and reads SFDR, THD and SNDR of a 4096-point record with crosh/spectrum.py. It then runs the sine bench's deck at the same corner and prints the difference. At ff it read 66.38 dB against 66.47 dB on the transistors. The buffer sets the SFDR at both corners, and the switch's held value is linear to -119 dBc. The model's SFDR is held to its own row, because a circuit slip moves the model and the transistors together. The planted fault bias_diode_wide (a bias diode ten times too wide) drops it to 43.2 dB at tt. `make curves` draws SFDR and SNDR against level and frequency at tt and ff from the model (doc/model_sfdr_level.png, doc/model_sfdr_frequency.png).
+
+### 2.2 Crossings and mismatch
 
 Each block's shortest bench was run once outside CI at the sixteen crossings of ss and ff transistors, high and low passives, 1.62 V and 1.98 V, and -40 C and 85 C (`make crossings`). Every row but the gate lead was met at every crossing, and the noise row kept at least 15 % margin (169.2 uV at ff with low passives, 1.62 V, 85 C). The figures are recorded in doc/crossings.md. The offset bench with 300 fixed-seed samples at tt (`make offset300`) gave a mean of -0.34 mV and a sigma of 2.14 mV, recorded in doc/offset300.md.
 
-### 2.2 Drawn core
+### 2.3 Drawn core
 
 crosh_core is drawn by layout/crosh_core.py, which reads every size from spice/crosh_core.spice and places devices from the kit's own generators (layout/crosh_devices.tcl, run in Magic by `make layout`). The pair halves are placed ABBA between dummies, the 28 tail units in two rows interleaved by side, R_S and R_T on the axis between the sources, the twenty R_L strips interleaved between dummy strips, and the eight C_H units as A B B A over B A A B. signoff/crosh_core.toml signs off the core alone. The figures of its run in the same CI run are given below.
 
@@ -85,7 +91,7 @@ The project needs ngspice, the SKY130 kit under $PDK_ROOT (sky130A, with libs.te
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason, which is the state of this release.
 
-Other targets are `make crossings` and `make offset300` (the records of section 2.1, outside CI), `make layout` (writes build/gds/crosh_core.gds, which needs Magic and gdstk), `make tables` (regenerates the gm/ID and switch tables in crosh/sizing/tables), `make sizing` (prints the operating points that the tables predict) and `make budget` (prints the error budget at tt and ss_hot).
+Other targets are `make curves` (the model's curves of section 2.1, from model bench runs at tt and ff), `make plots` (the spectrum, step response and noise density at tt from the last `signoff run`, and the layout plot), `make crossings` and `make offset300` (the records of section 2.2, outside CI), `make layout` (writes build/gds/crosh_core.gds, which needs Magic and gdstk), `make tables` (regenerates the gm/ID and switch tables in crosh/sizing/tables), `make sizing` (prints the operating points that the tables predict) and `make budget` (prints the error budget at tt and ss_hot).
 
 ## 4. Ports
 
@@ -107,12 +113,12 @@ The top cell crosh_th has the following ports.
 | spice/ | The four leaf cells and the top cell crosh_th |
 | layout/ | The core layout script, the device generator script and the layout plot |
 | benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power), block benches (clock, switch, pedestal, powerdown) and the core bench (core) |
-| crosh/ | FFT (spectrum.py), error budget (budget.py), corner runner (kit.py), sizing scripts and tables (sizing/) |
+| crosh/ | FFT (spectrum.py), error budget (budget.py), error model (model.py), plots (plots.py), corner runner (kit.py), sizing scripts and tables (sizing/) |
 | signoff/ | The configuration of the whole circuit, that of the drawn core, the copy of the locked limits and the pending list |
 | crossings/ | The configuration of the crossings, run outside CI |
-| tests/ | Tests of the FFT and the budget, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | Design review, crossings and offset records, notes on design failures, plots |
+| tests/ | Tests of the FFT, the budget, the model and the plot readers, test inputs in tests/cases, planted faults in tests/faults |
+| doc/ | Datasheet, design review, crossings and offset records, notes on design failures, plots |
 
 ## 6. Open items
 
-signoff/pending lists what is still open: the error model, its agreement row, the model fault and the datasheet, which are not built yet, and the switch's gate-lead row, which three designs missed. The differential pedestal that the gate-lead row guards is met with more than 70 % margin at every corner and crossing.
+signoff/pending lists what is still open. Only the switch's gate-lead row stands there, which three designs missed and which stays printed as unmet with its best figure and its three records. The differential pedestal that the gate-lead row guards is met with more than 70 % margin at every corner and crossing.
