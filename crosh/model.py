@@ -285,28 +285,13 @@ def read_points(log, tag, columns, count=None):
 
 def read_table(path, rows=None):
     """Two columns as wrdata writes them."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BlockRunError(f"no table at {path}")
-    table = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            if len(fields) != 2:
-                raise ValueError
-            table.append([float(fields[0]), float(fields[1])])
-        except ValueError:
-            raise BlockRunError(f"{path}:{number}: expected two numbers, read {line!r}") from None
-    table = np.array(table)
-    if table.size == 0 or not np.all(np.isfinite(table)):
-        raise BlockRunError(f"{path}: empty or not finite")
-    if rows is not None and len(table) != rows:
-        raise BlockRunError(f"{path}: {len(table)} rows, not {rows}")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise BlockRunError(f"{path}: first column does not rise")
-    return table
+    try:
+        scale, values = spectrum.read_columns(path)
+    except spectrum.RecordError as error:
+        raise BlockRunError(str(error)) from None
+    if rows is not None and scale.size != rows:
+        raise BlockRunError(f"{path}: {scale.size} rows, not {rows}")
+    return np.column_stack([scale, values])
 
 
 def switch_transfer(log):

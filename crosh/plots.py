@@ -26,43 +26,15 @@ NOISE_FIGURES = ("buffer_noise_uv", "ktc_noise_uv", "input_noise_uv")
 # Readers
 # ------------------------------------------------------------------------------
 
-def read_columns(path):
-    """Scale and values as wrdata writes one vector: 'scale value' a line."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RecordError(f"no record at {path}")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise RecordError(f"{path}:{number}: expected 'scale value', read {line[:60]!r}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number in {line[:60]!r}") from None
-        if not np.all(np.isfinite(row)):
-            raise RecordError(f"{path}:{number}: value that is not finite in {line[:60]!r}")
-        rows.append(row)
-
-    if len(rows) < 2:
-        raise RecordError(f"{path}: fewer than two rows")
-    scale, values = np.array(rows).T
-    if np.any(np.diff(scale) <= 0):
-        raise RecordError(f"{path}: first column does not rise")
-    return scale, values
-
-
 def read_step(path):
-    time, difference = read_columns(path)
+    time, difference = spectrum.read_columns(path)
     if time[0] > HOLD_EDGE or time[-1] < READ:
         raise RecordError(f"{path}: record does not span the hold edge and the read")
     return time, difference
 
 
 def read_density(path):
-    frequency, density = read_columns(path)
+    frequency, density = spectrum.read_columns(path)
     if frequency[0] <= 0 or np.any(density <= 0):
         raise RecordError(f"{path}: frequency or density not positive")
     return frequency, density

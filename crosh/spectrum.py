@@ -76,30 +76,41 @@ def analyse(samples, points=POINTS, fundamental=None):
     }
 
 
-def read_record(path):
-    """Held samples as wrdata writes them: one 'time value' pair a line, evenly spaced."""
+def read_columns(path):
+    """Scale and values as wrdata writes one vector: 'scale value' a line."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise RecordError(f"no record at {path}")
-    times = []
-    values = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
         if len(fields) != 2:
-            raise RecordError(f"{path}:{number}: expected 'time value', read {line!r}")
+            raise RecordError(f"{path}:{number}: expected 'scale value', read {line[:60]!r}")
         try:
-            times.append(float(fields[0]))
-            values.append(float(fields[1]))
-        except ValueError as error:
-            raise RecordError(f"{path}:{number}: {error}") from None
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number in {line[:60]!r}") from None
+        if not np.all(np.isfinite(row)):
+            raise RecordError(f"{path}:{number}: value that is not finite in {line[:60]!r}")
+        rows.append(row)
 
-    if len(times) > 1:
-        steps = np.diff(times)
-        if np.any(steps <= 0) or np.ptp(steps) > 1e-3 * np.mean(steps):
-            raise RecordError(f"{path}: samples are not evenly spaced in time")
-    return np.array(values)
+    if len(rows) < 2:
+        raise RecordError(f"{path}: fewer than two rows")
+    scale, values = np.array(rows).T
+    if np.any(np.diff(scale) <= 0):
+        raise RecordError(f"{path}: first column does not rise")
+    return scale, values
+
+
+def read_record(path):
+    """Held samples as wrdata writes them, evenly spaced in time."""
+    times, values = read_columns(path)
+    steps = np.diff(times)
+    if np.ptp(steps) > 1e-3 * np.mean(steps):
+        raise RecordError(f"{path}: samples are not evenly spaced in time")
+    return values
 
 
 def read_elapsed(path):
