@@ -26,7 +26,7 @@ The four leaf cells are hand-written SPICE subcircuits in spice/, one block a fi
 
 ## 2. Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at each corner with its source and run.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its minimum, typical and maximum over the corners, its source and its run, and the main curves.
 
 The table below gives the figures of the sign-off run `signoff run signoff/crosh.toml` on a clean clone of commit 3ae7bbf, which repeated those of the CI run of commit 7f054be. Every transistor figure is from ngspice at the four locked corners, with crosh_core extracted from its layout (capacitance only) and the other blocks from their schematics, which signoff labels "on the schematic". The three model rows come from `signoff sim signoff/crosh.toml model --corner tt` on commit 5fffaae, whose circuit is that of 3ae7bbf. The worst corner is named.
 
