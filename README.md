@@ -58,7 +58,7 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 
 ### 2.1 Error model
 
-crosh/model.py is the model bench of signoff/crosh.toml. At the run's corner it simulates the switch's held value at DC levels across twice full scale, the buffer's DC transfer with a balun on the hold nodes, the buffer's .noise density and hold capacitance, and the output time constant, through the same models and netlist as every other bench. It fits each transfer to a polynomial, composes the switch and the buffer with their signs, adds 2kT/C and buffer noise from a seeded generator and the settling residue, and reads SFDR, THD and SNDR of a 4096-point record with crosh/spectrum.py. It then runs the sine bench's deck at the same corner and prints the difference. At ff it read 66.38 dB against 66.47 dB on the transistors. The buffer sets the SFDR at both corners, and the switch's held value is linear to -119 dBc. The model's SFDR is held to its own row, because a circuit slip moves the model and the transistors together. The planted fault bias_diode_wide (a bias diode ten times too wide) drops it to 43.2 dB at tt. `make curves` draws SFDR and SNDR against level and frequency at tt and ff from the model (doc/model_sfdr_level.png, doc/model_sfdr_frequency.png).
+crosh/model.py is the model bench of signoff/crosh.toml. At the run's corner it simulates the switch's held value at DC levels across twice full scale, the buffer's DC transfer with a balun on the hold nodes, the buffer's .noise density and hold capacitance, and the output time constant, through the same models and netlist as every other bench. It fits each transfer to a polynomial, composes the switch and the buffer with their signs, adds 2kT/C and buffer noise from a seeded generator and the settling residue, and reads SFDR, THD and SNDR of a 4096-point record with crosh/spectrum.py. It then runs the sine bench's deck at the same corner and prints the difference. At ff, in `signoff sim signoff/crosh.toml model --corner ff` on commit 5fffaae, it read 66.38 dB against 66.47 dB on the transistors. The buffer sets the SFDR at both corners, and the switch's held value is linear to -119 dBc. The model's SFDR is held to its own row, because a circuit slip moves the model and the transistors together. The planted fault bias_diode_wide (a bias diode ten times too wide) drops it to 43.2 dB at tt, against 43.3 dB on the transistors, in the same bench run at tt with the patch applied to a copy of commit 5ab5810. `make curves` draws SFDR and SNDR against level and frequency at tt and ff from the model (doc/model_sfdr_level.png, doc/model_sfdr_frequency.png).
 
 ### 2.2 Crossings and mismatch
 
