@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from crosh import spectrum
+from crosh import model, spectrum
 from crosh.spectrum import RecordError
 
 # first step of the step bench
@@ -115,7 +115,7 @@ def noise_plot(record, output, title):
 
     # The density and the log must come from one run, so the integral is held
     # against the printed buffer figure before anything is drawn.
-    buffer_noise = 1e6 * np.sqrt(np.trapezoid(density**2, frequency))
+    buffer_noise = 1e6 * model.buffer_noise(frequency, density)
     if abs(buffer_noise / figures["buffer_noise_uv"] - 1) > 0.02:
         raise RecordError(f"{record}: integrates to {buffer_noise:.1f} uV, "
                           f"{log} prints {figures['buffer_noise_uv']:.1f} uV")
