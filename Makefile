@@ -7,7 +7,6 @@ SIGNOFF  ?= signoff
 MAGIC    ?= magic
 PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DEVICES  := build/layout
 
 .PHONY: all tables sizing budget sim layout plots curves test check crossings offset300 clean
 
@@ -30,15 +29,14 @@ budget:
 sim:
 	$(SIGNOFF) sim signoff/crosh.toml sine --corner tt
 
-# core layout from the kit's device generators and the placement script
-layout: build/gds/crosh_core.gds
+# drawn blocks, each from the kit's device generators and its own script
+BLOCKS := crosh_core
+GDS    := $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/crosh_core.gds: layout/crosh_core.py layout/crosh_devices.tcl spice/crosh_core.spice
-	rm -rf $(DEVICES) && mkdir -p $(DEVICES)
-	$(PYTHON) layout/crosh_core.py --devices $(DEVICES)/devices.txt
-	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		../../layout/crosh_devices.tcl < /dev/null > magic.log 2>&1
-	$(PYTHON) layout/crosh_core.py --build $(DEVICES) --gds $@
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/drawing.py layout/crosh_devices.tcl spice/%.spice
+	$(PYTHON) layout/$*.py --build build/layout/$* --gds $@
 
 # spectrum, step and noise plots of the last sign-off run at tt, and the drawn core
 plots: layout
