@@ -87,9 +87,23 @@ def held_record(parameters, amplitude, fundamental=RECORD_BIN, points=RECORD_POI
 
 
 def figures(parameters, level_dbfs=0.0, fundamental=RECORD_BIN, points=RECORD_POINTS, seed=SEED):
+    """SFDR and THD of the noiseless record, SNDR of the record with noise."""
     amplitude = budget.FULL_SCALE / 2 * 10 ** (level_dbfs / 20)
-    record = held_record(parameters, amplitude, fundamental, points, seed)
-    return spectrum.analyse(record, points=points, fundamental=fundamental)
+    quiet = spectrum.analyse(held_record(parameters, amplitude, fundamental, points, None),
+                             points=points, fundamental=fundamental)
+    if seed is None:
+        return quiet
+    noisy = spectrum.analyse(held_record(parameters, amplitude, fundamental, points, seed),
+                             points=points, fundamental=fundamental)
+    return dict(quiet, sndr_db=noisy["sndr_db"])
+
+
+def spur_error_dbc(model_sfdr_db, transistor_sfdr_db):
+    """Difference of the two largest spur amplitudes, relative to the fundamental."""
+    difference = abs(10 ** (-model_sfdr_db / 20) - 10 ** (-transistor_sfdr_db / 20))
+    if difference == 0:
+        raise BlockRunError("the model's and the transistors' spurs are equal to the last bit")
+    return 20 * math.log10(difference)
 
 
 def buffer_noise(frequency, density):
@@ -379,6 +393,7 @@ def bench():
         "sndr_db": model["sndr_db"],
         "transistor_sfdr_db": transistor["sfdr_db"],
         "sfdr_error_db": abs(model["sfdr_db"] - transistor["sfdr_db"]),
+        "spur_error_dbc": spur_error_dbc(model["sfdr_db"], transistor["sfdr_db"]),
         "switch_gain": parameters.switch[1],
         "switch_hd3_dbc": budget.harmonic_dbc(lambda x: transfer(parameters.switch, x), amplitude),
         "buffer_gain": parameters.buffer[1],

@@ -39,10 +39,4 @@ xmpdp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xmsw  nbias pd_b ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoff nbias pd   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-Cwire_pd_b pd_b vss 2f
-
 .ends crosh_bias

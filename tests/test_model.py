@@ -67,6 +67,28 @@ def test_noise_sets_sndr():
     assert result["sndr_db"] == pytest.approx(expected, abs=0.3)
 
 
+def test_noise_leaves_sfdr_to_the_distortion():
+    distorted = parameters(buffer=(0.0, 0.88, 0.0, -0.005), c_hold=1e-15, buffer_noise=1e-3)
+    noisy = model.figures(distorted, seed=model.SEED)
+    quiet = model.figures(distorted, seed=None)
+    assert -cubic_hd3_dbc(0.88, -0.005, AMPLITUDE) == pytest.approx(84.91, abs=0.01)
+    assert noisy["sfdr_db"] == pytest.approx(quiet["sfdr_db"], abs=1e-9)
+    assert noisy["sfdr_db"] == pytest.approx(84.91, abs=0.01)
+    assert noisy["sndr_db"] < quiet["sndr_db"] - 30
+
+
+def test_spur_error_of_known_spurs():
+    # spurs of 1e-3 and 0.5e-3 of the fundamental differ by 0.5e-3, -66.02 dBc
+    assert model.spur_error_dbc(60.0, 66.0206) == pytest.approx(-66.02, abs=0.01)
+    assert model.spur_error_dbc(66.0206, 60.0) == pytest.approx(-66.02, abs=0.01)
+    assert model.spur_error_dbc(72.46, 72.57) == pytest.approx(-110.46, abs=0.01)
+
+
+def test_equal_spurs_are_refused():
+    with pytest.raises(model.BlockRunError):
+        model.spur_error_dbc(70.0, 70.0)
+
+
 def test_settling_memory_of_alternating_samples():
     tau = budget.SETTLE_TIME / math.log(10)
     residue = 0.1
