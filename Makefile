@@ -38,12 +38,12 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/drawing.py layout/crosh_devices.tcl spice/%.spice
 	$(PYTHON) layout/$*.py --build build/layout/$* --gds $@
 
-# spectrum, step and noise plots of the last sign-off run at tt, and the drawn core
+# spectrum, step and noise plots of the last sign-off run at tt, and the drawn blocks
 plots: layout
 	$(PYTHON) -m crosh.plots spectrum build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, extracted core"
 	$(PYTHON) -m crosh.plots step build/signoff/crosh/spec/step/tt/step.txt doc/step_response_tt.png --title "tt, extracted core"
 	$(PYTHON) -m crosh.plots noise build/signoff/crosh/spec/noise/tt/density.txt doc/noise_density_tt.png --title "tt, extracted core"
-	$(PYTHON) layout/plot_core.py build/gds/crosh_core.gds doc/crosh_core_layout.png
+	for block in $(BLOCKS); do $(PYTHON) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # model curves at tt and at ff, the corner of the lowest transistor SFDR
 MODEL_RUN := build/signoff/crosh.sim.model/spec/model

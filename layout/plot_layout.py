@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------------
+# plot_layout.py   Plot of a drawn block with its device groups
+# ------------------------------------------------------------------------------
+import argparse
+import sys
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from matplotlib.patches import Rectangle
+
+# layer, colour, opacity, bottom to top
+LAYERS = [
+    ((65, 20), "#2e8b57", 0.5),   # diffusion
+    ((65, 44), "#2e8b57", 0.3),   # tap
+    ((66, 20), "#cc3333", 0.5),   # poly
+    ((68, 20), "#3366cc", 0.35),  # metal 1
+    ((69, 20), "#cc66cc", 0.35),  # metal 2
+    ((70, 20), "#33aaaa", 0.25),  # metal 3
+    ((71, 20), "#ddaa33", 0.3),   # metal 4
+    ((72, 20), "#888888", 0.3),   # metal 5
+]
+
+# group label by block and part, parts of one label outlined together
+GROUPS = {
+    "crosh_core": {"pair": "M1, M2", "tail": "tails", "shunt": "R_S", "sink": "R_T", "load": "R_L",
+                   "hold": "C_H", "band": "C_BW"},
+    "crosh_bias": {"diode": "diode", "switch": "power-down", "off": "power-down", "pd_n": "power-down",
+                   "pd_p": "power-down", "rd": "R_D"},
+}
+
+# labels set under their outline
+UNDER = {"R_S", "R_D"}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Plot a drawn block")
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    arguments = parser.parse_args(argv)
+
+    top = gdstk.read_gds(arguments.gds).top_level()[0]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    height = 8.5 if y1 - y0 > 1.4 * (x1 - x0) else 5.5
+    figure, axes = plt.subplots(figsize=(5.5, height))
+    for key, colour, alpha in LAYERS:
+        for polygon in top.get_polygons(layer=key[0], datatype=key[1]):
+            axes.add_patch(plt.Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none", alpha=alpha))
+
+    # one outline around each device group
+    groups = GROUPS.get(top.name, {})
+    outlines = {}
+    for reference in top.references:
+        part = reference.cell.name[len(top.name) + 1:]
+        outlines.setdefault(groups.get(part, part), []).append(reference.bounding_box())
+    for name, boxes in sorted(outlines.items()):
+        left = min(box[0][0] for box in boxes)
+        bottom = min(box[0][1] for box in boxes)
+        right = max(box[1][0] for box in boxes)
+        top_edge = max(box[1][1] for box in boxes)
+        axes.add_patch(Rectangle((left, bottom), right - left, top_edge - bottom, fill=False, edgecolor="black",
+                                 linewidth=0.8, linestyle="--"))
+        if name in UNDER:
+            axes.annotate(name, ((left + right) / 2, bottom), xytext=(0, -3), textcoords="offset points", fontsize=7,
+                          va="top", ha="center", backgroundcolor="white")
+        else:
+            axes.annotate(name, (right, top_edge), xytext=(2, -2), textcoords="offset points", fontsize=7,
+                          va="top", ha="left", backgroundcolor="white")
+
+    axes.set_xlim(x0 - 2, x1 + 12)
+    axes.set_ylim(y0 - 2, y1 + 2)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(f"{top.name}, {x1 - x0:.1f} um by {y1 - y0:.1f} um", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(arguments.png, dpi=110)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
