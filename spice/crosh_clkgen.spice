@@ -79,12 +79,4 @@ Xtrk_p     trk          track_d3     vdd          vdd  sky130_fd_pr__pfet_01v8  
 Xhld_n     hld          hold_d3      vss          vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 Xhld_p     hld          hold_d3      vdd          vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* feedback runs across the cell
-Cwire_trk  trk          vss          2f
-Cwire_hld  hld          vss          2f
-
 .ends crosh_clkgen
