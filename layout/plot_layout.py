@@ -29,10 +29,12 @@ GROUPS = {
                    "hold": "C_H", "band": "C_BW"},
     "crosh_bias": {"diode": "diode", "switch": "power-down", "off": "power-down", "pd_n": "power-down",
                    "pd_p": "power-down", "rd": "R_D"},
+    "crosh_clkgen": {"logic_n": "gates", "logic_p": "gates", "delay_n": "delay", "delay_p": "delay",
+                     "driver_n": "drivers", "driver_p": "drivers"},
 }
 
-# labels set under their outline
-UNDER = {"R_S", "R_D"}
+OUTLINES = ["black", "tab:red", "tab:blue", "tab:green", "tab:purple", "tab:orange", "tab:brown", "tab:pink",
+            "tab:olive", "tab:cyan"]
 
 
 def main(argv=None):
@@ -43,33 +45,26 @@ def main(argv=None):
 
     top = gdstk.read_gds(arguments.gds).top_level()[0]
     (x0, y0), (x1, y1) = top.bounding_box()
-    height = 8.5 if y1 - y0 > 1.4 * (x1 - x0) else 5.5
-    figure, axes = plt.subplots(figsize=(5.5, height))
+    aspect = (y1 - y0) / (x1 - x0)
+    figure, axes = plt.subplots(figsize=(6.5, min(9.0, max(3.0, 5.0 * aspect + 1.5))))
     for key, colour, alpha in LAYERS:
         for polygon in top.get_polygons(layer=key[0], datatype=key[1]):
             axes.add_patch(plt.Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none", alpha=alpha))
 
-    # one outline around each device group
+    # each device outlined in the colour of its group
     groups = GROUPS.get(top.name, {})
     outlines = {}
     for reference in top.references:
         part = reference.cell.name[len(top.name) + 1:]
         outlines.setdefault(groups.get(part, part), []).append(reference.bounding_box())
-    for name, boxes in sorted(outlines.items()):
-        left = min(box[0][0] for box in boxes)
-        bottom = min(box[0][1] for box in boxes)
-        right = max(box[1][0] for box in boxes)
-        top_edge = max(box[1][1] for box in boxes)
-        axes.add_patch(Rectangle((left, bottom), right - left, top_edge - bottom, fill=False, edgecolor="black",
-                                 linewidth=0.8, linestyle="--"))
-        if name in UNDER:
-            axes.annotate(name, ((left + right) / 2, bottom), xytext=(0, -3), textcoords="offset points", fontsize=7,
-                          va="top", ha="center", backgroundcolor="white")
-        else:
-            axes.annotate(name, (right, top_edge), xytext=(2, -2), textcoords="offset points", fontsize=7,
-                          va="top", ha="left", backgroundcolor="white")
+    for (name, boxes), colour in zip(sorted(outlines.items()), OUTLINES):
+        for (left, bottom), (right, top_edge) in boxes:
+            axes.add_patch(Rectangle((left, bottom), right - left, top_edge - bottom, fill=False, edgecolor=colour,
+                                     linewidth=1.0, linestyle="--"))
+        axes.plot([], [], color=colour, linestyle="--", linewidth=1.0, label=name)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
 
-    axes.set_xlim(x0 - 2, x1 + 12)
+    axes.set_xlim(x0 - 2, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
