@@ -30,7 +30,7 @@ sim:
 	$(SIGNOFF) sim signoff/crosh.toml sine --corner tt
 
 # drawn blocks, each from the kit's device generators and its own script
-BLOCKS := crosh_core
+BLOCKS := crosh_core crosh_bootsw
 GDS    := $(BLOCKS:%=build/gds/%.gds)
 
 layout: $(GDS)

@@ -159,10 +159,11 @@ class Layout:
         (x0, y0), (x1, y1) = self.cells[name].bounding_box()
         return x1 - x0, y1 - y0
 
-    def stripe(self, x0, y0, x1, y1):
-        """p+ tap to vss, with contacts kept clear of the ends so that crossing stripes merge cleanly."""
+    def stripe(self, x0, y0, x1, y1, implant="psdm"):
+        """Tap stripe, p+ to vss unless an n+ implant is given, with contacts kept clear of the ends so that
+        crossing stripes merge cleanly."""
         self.rect("tap", x0, y0, x1, y1)
-        self.rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        self.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
         for layer in ("li1", "met1"):
             self.rect(layer, x0, y0, x1, y1)
         along = x1 - x0 > y1 - y0

@@ -96,18 +96,9 @@ xrest    pulldown   hld        vdd       vdd     sky130_fd_pr__pfet_01v8  w=0.42
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * Well junctions
-* The p-well holds seven NMOS of 14.8 um total width in two rows with a p-tap,
-* about 10 x 7 um inside the n-well ring (70 um2, 34 um). The deep n-well
-* encloses that hole by 1.03 um (nwell.6), about 12.1 x 9.1 um (110 um2, 42 um).
-* The kit's pw2dn subcircuit stops every transient of this cell with "timestep
-* too small" (its 900e-12 ohm series resistance is divided by the area), so the
-* p-well junction is its depletion capacitance at 1 V reverse bias, taken from
-* the same model's corner parameter (cj, mj, pb, cjsw, mjsw, php of pw2dn).
-Cwell    bottom     vdd        {sw_pw_dnw_cj*1e-12*(70*0.714 + 34*0.979*0.780)}
-xdeep    vss        vdd        sky130_fd_pr__model__parasitic__diode_ps2dn  area=110  perim=42
-
-* Wire loads
-Cwire_gate  gate  vss  2f
-Cwire_top   top   vss  2f
+* The p-well junction to the deep n-well and the deep n-well's junction to the
+* substrate are not drawn here. They come from extraction of the drawn wells,
+* where Magic gives them as area capacitance only, and no ps2dn or pw2dn diode
+* is extracted outside the photodiode layer.
 
 .ends crosh_bootsw

@@ -17,3 +17,14 @@ Two edge kicks then set the margin. The well's swing at the track edge coupled t
 The switch table was then retaken with the body on the source, as the p-well now holds it in track, and crosh/sizing/bootsw.py chose W = 5 um and C_B = 150 fF in place of 6.5 um and 167 fF. With those sizes the switch bench printed ron_ohm of 171 (tt), 243 (ss_hot), 171 (ss_cold) and 112 (ff), and stress_margin_mv of 60.3, 40.9, 30.4 and 60.1.
 
 The p-well and its deep n-well add a junction capacitance on the bottom plate that the schematic does not model yet.
+
+## 4. Drawn wells
+
+The netlist estimated the isolated p-well at 70 um2 and 34 um and the deep n-well at 110 um2 and 42 um. In the drawn switch the p-well also holds the tap stripes on three sides and the wiring channels above and below its row, so it came out larger. The figures below are computed by layout/crosh_bootsw.py from the drawn shapes (the deep n-well, and the deep n-well less the n-well for the p-well) and printed by `make layout`.
+
+| Well | Area | Perimeter |
+|---|---|---|
+| Isolated p-well | 115.3 um2 | 44.8 um |
+| Deep n-well | 165.7 um2 | 53.1 um |
+
+At Magic's 120 aF/um2 the p-well junction is about 14 fF on the bottom plate, as area capacitance only.
