@@ -124,7 +124,7 @@ def build(block):
     vout_y = 0.3
     stack(block, centre(switch["right"])[0], vout_y, 1, 2)
 
-    # release: reset to the release gate pad, met3 up to latch and down to the kick capacitor
+    # release: reset to the release gate pad, met3 up to latch and the kick capacitor
     release_x = centre(release["pad"])[0]
     reset_x = centre(reset["right"])[0]
     pad_y = centre(release["pad"])[1]
@@ -302,19 +302,19 @@ def build(block):
         block.strap(strip, vss_y, strip[3])
 
     # ------------------------------------------------------------------------------
-    # Small capacitors: kick on the left, steady on the right of the control rows
+    # Small capacitors: kick over the deep n-well beside the release line, steady
+    # right of the control rows
     # ------------------------------------------------------------------------------
+    # The kick capacitor is mirrored so that its strap and its met3 feed face the
+    # kick inverter, and its capm stands 1.54 um clear of the release line.
     (kx0, ky0), (kx1, ky1) = block.cells["kick"].bounding_box()
-    kick_right = kick_x - 2.0
-    kick_cy = (p_top + n_top) / 2
-    kick_cap = block.shapes("kick", kick_right - kx1, kick_cy - (ky0 + ky1) / 2)
-    block.place("kick", kick_right - kx1, kick_cy - (ky0 + ky1) / 2)
+    kick_cap = block.place("kick", release_x - 1.4 + kx0, deep[3] + 0.3 - ky0, mirror=True)
     kick_plate = max(kick_cap("met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     kick_plate3 = kick_cap("met3")[0]
-    kick_y = centre(kick_n["left"])[1]
-    block.wire(3, kick_plate3[2] - 0.2, kick_y, kick_x, kick_y)
+    feed_x, feed_y = kick_plate3[0] + 0.15, centre(kick_p["left"])[1]
+    block.wire(3, feed_x, feed_y, feed_x, kick_plate3[1] + 1.0, width=0.3)
+    block.wire(3, feed_x, feed_y, kick_x, feed_y)
     release_y = kick_plate3[3] + 0.6
-    block.wire(3, release_x, pad_y, release_x, release_y)
     stack(block, release_x, release_y, 3, 4)
     block.wire(4, centre(kick_plate)[0], release_y, release_x, release_y)
     block.wire(4, centre(kick_plate)[0], release_y, centre(kick_plate)[0], kick_plate[3] - 0.5)
