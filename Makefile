@@ -8,7 +8,7 @@ MAGIC    ?= magic
 PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing budget sim layout plots curves test check crossings offset300 clean
+.PHONY: all tables sizing budget sim layout plots curves test check crossings switch-record offset300 clean
 
 all: sizing budget
 
@@ -71,6 +71,10 @@ check: test sizing budget layout
 crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml; status=$$?; \
 	cp build/signoff/crossings/spec/table.md build/crossings_table.md; exit $$status
+
+switch-record: layout
+	$(SIGNOFF) run crossings/switch.toml; status=$$?; \
+	cp build/signoff/switch/spec/values.csv build/switch_record.csv; exit $$status
 
 offset300: layout
 	$(SIGNOFF) sim signoff/crosh.toml offset --corner tt --samples 300 | tee build/offset300.txt
