@@ -8,7 +8,7 @@ MAGIC    ?= magic
 PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing budget sim layout plots curves test check crossings switch-record offset300 clean
+.PHONY: all tables sizing budget sim layout extracted plots curves test check crossings switch-record offset300 clean
 
 all: sizing budget
 
@@ -26,7 +26,7 @@ budget:
 	$(PYTHON) -m crosh.budget --corner tt
 	$(PYTHON) -m crosh.budget --corner ss_hot
 
-sim:
+sim: layout extracted
 	$(SIGNOFF) sim signoff/crosh.toml sine --corner tt
 
 # drawn blocks, each from the kit's device generators and its own script
@@ -38,6 +38,15 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/drawing.py layout/crosh_devices.tcl spice/%.spice
 	$(PYTHON) layout/$*.py --build build/layout/$* --gds $@
 
+# the switch as extracted by Magic, with the kit's p-well junction added
+JUNCTIONS := build/extracted/crosh_bootsw_wells.spice
+
+extracted: $(JUNCTIONS)
+
+$(JUNCTIONS): build/gds/crosh_bootsw.gds layout/junctions.py
+	$(SIGNOFF) extract signoff/crosh_bootsw.toml crosh_bootsw
+	$(PYTHON) layout/junctions.py build/extracted/crosh_bootsw.spice build/gds/crosh_bootsw.wells $@
+
 # spectrum, step and noise plots of the last sign-off run at tt, and the drawn blocks
 plots: layout
 	$(PYTHON) -m crosh.plots spectrum build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, extracted core"
@@ -47,7 +56,7 @@ plots: layout
 
 # model curves at tt and at ff, the corner of the lowest transistor SFDR
 MODEL_RUN := build/signoff/crosh.sim.model/spec/model
-curves: layout
+curves: layout extracted
 	mkdir -p build/curves
 	$(SIGNOFF) sim signoff/crosh.toml model --corner tt
 	cp $(MODEL_RUN)/tt/model.json build/curves/tt.json
@@ -59,7 +68,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # sign-off fails the target on SIGNOFF FAIL or ERROR
-check: test sizing budget layout
+check: test sizing budget layout extracted
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config; status=$$?; \
@@ -68,15 +77,15 @@ check: test sizing budget layout
 	done
 
 # records made outside CI, by hand-run targets
-crossings: layout
+crossings: layout extracted
 	$(SIGNOFF) run crossings/crossings.toml; status=$$?; \
 	cp build/signoff/crossings/spec/table.md build/crossings_table.md; exit $$status
 
-switch-record: layout
+switch-record: layout extracted
 	$(SIGNOFF) run crossings/switch.toml; status=$$?; \
 	cp build/signoff/switch/spec/values.csv build/switch_record.csv; exit $$status
 
-offset300: layout
+offset300: layout extracted
 	$(SIGNOFF) sim signoff/crosh.toml offset --corner tt --samples 300 | tee build/offset300.txt
 	@grep -h "^offset_mv" build/signoff/crosh.sim.offset/spec/offset/*/run.log | \
 		awk '{ n++; sum += $$3; squares += $$3 * $$3 } \

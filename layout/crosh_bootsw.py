@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # crosh_bootsw.py   Placement and wiring of the bootstrapped switch
 # ------------------------------------------------------------------------------
+import pathlib
 import sys
 
 import gdstk
@@ -383,6 +384,8 @@ def main(argv=None):
     print(f"{CELL}: p-well {well_area:.1f} um2 {well_perimeter:.1f} um, "
           f"deep n-well {deep_area:.1f} um2 {deep_perimeter:.1f} um")
     block.write(options.gds)
+    pathlib.Path(options.gds).with_suffix(".wells").write_text(
+        f"p_well_area_um2 = {well_area:.3f}\np_well_perimeter_um = {well_perimeter:.3f}\n")
     return 0
 
 

@@ -15,8 +15,9 @@ xswitch  vin        gate       vout      bottom  sky130_fd_pr__nfet_01v8  w=5   
 + ad=1.45   as=1.45   pd=10.58  ps=10.58
 
 * Boost capacitor
-* 227 fF: nine times the estimated gate-net load with the release, so about 90 % of vdd reaches the gate
-xboost   top        bottom     sky130_fd_pr__cap_mim_m3_1  w=10.5 l=10.5
+* 13 um: keeps R_on 10 % under its limit at the low-capacitor hot crossings,
+* with the drawn gate net, release line and well junction
+xboost   top        bottom     sky130_fd_pr__cap_mim_m3_1  w=13   l=13
 
 * Bottom plate
 * follow: charges the plate's series load (about 15 fF) in a few ns
@@ -61,8 +62,12 @@ xtrack   pass_gate  gate       bottom    bottom  sky130_fd_pr__nfet_01v8  w=0.42
 * the release gate to the top plate for the rest of the hold phase, which keeps
 * it within vdd of the plate while the plate is cleared. In track, reset holds
 * it on the plate.
-* kick inverter: minimum NMOS, 1 um PMOS for a fast rising edge into 27 fF
-* kick capacitor: 27 fF, four times the release gate node's other load
+* kick inverter: minimum NMOS, 1 um PMOS for a fast rising edge into the kick
+* kick capacitor: 16 um2. Smaller, the falling kick leaves the release gate
+* above the plate's threshold until latch lifts it back to the top plate, and
+* the boost drains into the plate (ff, low capacitors, 1.98 V, 85 C, drawn
+* release line). Larger, it takes the release gate so far below the rising
+* plate that the gate net stands more than vdd + 0.1 V over it (ss_cold).
 * release: W = 4 um moves the gate net below vin + V_T within 0.3 ns at ss_cold
 * reset: L = 2 um, weak enough not to bleed the kick before the gate net falls
 * latch: minimum, keeps the release gate within 1.72 V of the plate while it
@@ -71,7 +76,7 @@ xkick_n  kick       trk        vss       vss     sky130_fd_pr__nfet_01v8  w=0.42
 + ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xkick_p  kick       trk        vdd       vdd     sky130_fd_pr__pfet_01v8  w=1    l=0.15
 + ad=0.29   as=0.29   pd=2.58   ps=2.58
-xkick    release    kick       sky130_fd_pr__cap_mim_m3_1  w=3.5  l=3.5
+xkick    release    kick       sky130_fd_pr__cap_mim_m3_1  w=4.6  l=3.5
 xrelease gate       release    bottom    bottom  sky130_fd_pr__nfet_01v8  w=4    l=0.15
 + ad=1.16   as=1.16   pd=8.58   ps=8.58
 xreset   release    gate       bottom    bottom  sky130_fd_pr__nfet_01v8  w=0.42 l=2
@@ -97,8 +102,9 @@ xrest    pulldown   hld        vdd       vdd     sky130_fd_pr__pfet_01v8  w=0.42
 
 * Well junctions
 * The p-well junction to the deep n-well and the deep n-well's junction to the
-* substrate are not drawn here. They come from extraction of the drawn wells,
-* where Magic gives them as area capacitance only, and no ps2dn or pw2dn diode
-* is extracted outside the photodiode layer.
+* substrate are not drawn here, because LVS refuses them. Magic gives them as
+* area capacitance only, so layout/junctions.py adds the kit's typical pw2dn
+* junction at the drawn p-well's area and perimeter, less Magic's part, to the
+* extracted netlist that is signed off.
 
 .ends crosh_bootsw
