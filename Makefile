@@ -49,9 +49,9 @@ $(JUNCTIONS): build/gds/crosh_bootsw.gds layout/junctions.py
 
 # spectrum, step and noise plots of the last sign-off run at tt, and the drawn blocks
 plots: layout
-	$(PYTHON) -m crosh.plots spectrum build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, extracted core"
-	$(PYTHON) -m crosh.plots step build/signoff/crosh/spec/step/tt/step.txt doc/step_response_tt.png --title "tt, extracted core"
-	$(PYTHON) -m crosh.plots noise build/signoff/crosh/spec/noise/tt/density.txt doc/noise_density_tt.png --title "tt, extracted core"
+	$(PYTHON) -m crosh.plots spectrum build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, leaf blocks extracted"
+	$(PYTHON) -m crosh.plots step build/signoff/crosh/spec/step/tt/step.txt doc/step_response_tt.png --title "tt, leaf blocks extracted"
+	$(PYTHON) -m crosh.plots noise build/signoff/crosh/spec/noise/tt/density.txt doc/noise_density_tt.png --title "tt, leaf blocks extracted"
 	for block in $(BLOCKS); do $(PYTHON) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # model curves at tt and at ff, the corner of the lowest transistor SFDR

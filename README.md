@@ -15,14 +15,14 @@ CROSH is a fully differential track-and-hold for the I/Q baseband ADCs of a low-
  ibias, pd --[crosh_bias]------> nbias to both tails
 ```
 
-The four leaf cells are hand-written SPICE subcircuits in spice/, one block a file, and spice/crosh_th.spice wires them together with the estimated wire loads between blocks. crosh_core is drawn (section 2.3), and every whole-circuit bench simulates it as extracted from its layout. The other three blocks are simulated from their schematics with estimated wire loads.
+The four leaf cells are hand-written SPICE subcircuits in spice/, one block a file, and spice/crosh_th.spice wires them together with the estimated wire loads between blocks. Every leaf cell is drawn by its own script in layout/ (section 2.3), and every whole-circuit bench simulates all four extracted from their layouts (capacitance only). The top cell is not drawn, so its inter-block wires stay estimates.
 
-| Cell | Contents |
-|---|---|
-| crosh_clkgen | Input gating, cross-coupled NOR pair with delay chains, drivers of trk and hld. pd forces hold. |
-| crosh_bootsw | Bootstrapped nfet_01v8 switch (W 5 um), 227 fF boost capacitor, devices on the boosted net in an isolated p-well tied to the bottom plate. A release NMOS with a kicked gate pulls the gate net onto the plate at the hold edge, before the plate is cleared, so the opening does not depend on vin. The well junctions are included. |
-| crosh_core | Hold capacitors (2 pF each, four MIM units a side), nfet_01v8_lvt pair (28/1 um, two halves a side), R_S 50 kohm, tails of fourteen nfet_01v8 units over R_T 5 kohm, loads R_L 28.6 kohm, C_BW 1.54 pF. Every resistor is a chain of res_high_po strips at a kit width. |
-| crosh_bias | Diode unit over R_D = 14 R_T at the 1 uA bench current, pd switch between the diode's gate and nbias with a pull-down on nbias. |
+| Cell | Drawn | Contents |
+|---|---|---|
+| crosh_clkgen | yes | Input gating, cross-coupled NOR pair with delay chains, drivers of trk and hld. pd forces hold. |
+| crosh_bootsw | yes | Bootstrapped nfet_01v8 switch (W 5 um), 13 by 13 um MIM boost capacitor (about 340 fF), devices on the boosted net in an isolated p-well tied to the bottom plate. A release NMOS with a kicked gate pulls the gate net onto the plate at the hold edge, before the plate is cleared, so the opening does not depend on vin. The signed-off netlist is Magic's extraction with the kit's p-well junction added. |
+| crosh_core | yes | Hold capacitors (2 pF each, four MIM units a side), nfet_01v8_lvt pair (28/1 um, two halves a side), R_S 50 kohm, tails of fourteen nfet_01v8 units over R_T 5 kohm, loads R_L 28.6 kohm, C_BW 1.54 pF. Every resistor is a chain of res_high_po strips at a kit width. |
+| crosh_bias | yes | Diode unit over R_D = 14 R_T at the 1 uA bench current, pd switch between the diode's gate and nbias with a pull-down on nbias. |
 
 ## 2. Results
 
