@@ -29,6 +29,11 @@ GROUPS = {
                    "hold": "C_H", "band": "C_BW"},
     "crosh_bias": {"diode": "diode", "switch": "power-down", "off": "power-down", "pd_n": "power-down",
                    "pd_p": "power-down", "rd": "R_D"},
+    "crosh_bootsw": {"switch": "p-well", "follow": "p-well", "track": "p-well", "release": "p-well",
+                     "reset": "p-well", "guard": "p-well", "drop": "p-well", "charge": "top-plate n-well",
+                     "pass": "top-plate n-well", "latch": "top-plate n-well", "lift": "vdd n-well",
+                     "rest": "vdd n-well", "kick_p": "vdd n-well", "kick_n": "substrate", "start": "substrate",
+                     "clear": "substrate", "boost": "C_B", "kick": "kick capacitor", "steady": "steady capacitor"},
     "crosh_clkgen": {"logic_n": "gates", "logic_p": "gates", "delay_n": "delay", "delay_p": "delay",
                      "driver_n": "drivers", "driver_p": "drivers"},
 }
