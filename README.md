@@ -28,57 +28,64 @@ The four leaf cells are hand-written SPICE subcircuits in spice/, one block a fi
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its minimum, typical and maximum over the corners, its source and its run, and the main curves.
 
-The table below gives the figures of the sign-off run `signoff run signoff/crosh.toml` on a clean clone of commit 3ae7bbf, which repeated those of the CI run of commit 7f054be. Every transistor figure is from ngspice at the four locked corners, with crosh_core extracted from its layout (capacitance only) and the other blocks from their schematics, which signoff labels "on the schematic". The three model rows come from `signoff sim signoff/crosh.toml model --corner tt` on commit 5fffaae, whose circuit is that of 3ae7bbf. The worst corner is named.
+The table below gives the figures of `bash .ci/run` on a clean clone of commit 81c33e0 with an empty HOME (the all-extracted sign-off run). Every transistor figure is from ngspice at the four locked corners, with all four leaf blocks extracted from their layouts (capacitance only, the switch with the kit's p-well junction added). The worst corner is named.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
 | SFDR, 0.4 Vpp differential near Nyquist | at least 48 dB | 66.5 dB | ff | met |
-| SFDR at the typical corner | at least 48 dB | 72.6 dB | tt | met |
-| Settling error 400 ns after the hold edge | at most 1 mV | 0.34 mV | ss_hot | met |
+| SFDR at the typical corner | at least 48 dB | 72.5 dB | tt | met |
+| Settling error 400 ns after the hold edge | at most 1 mV | 0.35 mV | ss_hot | met |
 | Input-referred noise, .noise plus 2kT/C (estimate) | at most 200 uV | 152.0 uV | ss_hot | met |
-| Hold droop over 1 us, ff at 85 C | at most 0.5 mV | 0.0003 mV | ff, 85 C | met |
-| Offset sigma, 30 fixed-seed samples | at most 4 mV | 2.18 mV | tt | met |
-| Power at 1 MS/s | at most 60 uW | 52.2 uW | tt | met |
-| Model against transistors on SFDR | at most 3 dB | 0.11 dB (model 72.46, transistors 72.57 dB) | tt | met |
+| Hold droop over 1 us, ff at 85 C | at most 0.5 mV | 0.007 mV | ff, 85 C | met |
+| Offset sigma, 30 fixed-seed samples | at most 4 mV | 1.75 mV | tt | met |
+| Power at 1 MS/s | at most 60 uW | 52.7 uW | tt | met |
+| Model against transistors on SFDR | at most 3 dB | 0.07 dB (model 72.60, transistors 72.53 dB) | tt | met |
 | SFDR stretch goal | at least 56 dB | 66.5 dB | ff | met (stretch) |
 | SNDR of the error model with noise | at least 52 dB | 59.4 dB | tt | met (stretch) |
-| SFDR of the error model | at least 48 dB | 72.5 dB | tt | met |
-| Non-overlap gap, both switches as load | at least 0.5 ns | 0.67 ns | ff | met |
-| Larger non-overlap gap | at most 3 ns | 1.52 ns | ss_hot | met |
-| Switch on-resistance, full-scale range | at most 300 ohm | 256 ohm | ss_hot | met |
-| Switch terminal-pair margin below vdd + 0.1 V | at least 0 mV | 13.8 mV | ss_cold | met |
-| Differential pedestal at full scale, 500 ohm source | at most 2 mV | 0.46 mV | ff | met |
-| Gate below vin + V_T before the plate moves 10 mV | at least 0 mV | -934 mV | ff | unmet, out of reach after three designs (best -691 mV at ss_cold) |
+| SFDR of the error model | at least 48 dB | 72.6 dB | tt | met |
+| Largest spur, model less transistors | at most -70 dBc | -85.9 dBc | ss_cold | met |
+| Non-overlap gap, both switches as load | at least 0.5 ns | 0.94 ns | ff | met |
+| Larger non-overlap gap | at most 3 ns | 2.17 ns | ss_hot | met |
+| Switch on-resistance, full-scale range | at most 300 ohm | 248 ohm | ss_hot | met |
+| Switch terminal-pair margin below vdd + 0.1 V | at least 0 mV | 11.9 mV | ss_cold | met |
+| Differential pedestal at full scale, 500 ohm source | at most 2 mV | 0.69 mV | ff | met |
+| Gate below vin + V_T before the plate moves 10 mV | at least 0 mV | -987 mV | ff | unmet, out of reach after three designs (best -716 mV at ss_cold in this run) |
 | ibias pin margin in power-down | at least 0 mV | 778 mV | ss_hot | met |
-| Fourth held sample after pd falls | at most 1 mV | 0.00001 mV | ss_hot | met |
+| Fourth held sample after pd falls | at most 1 mV | 0.00003 mV | ss_cold | met |
 
-The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SFDR at ss_hot reads 96.4 dB, because the switch's and the buffer's third-order terms nearly cancel there. The sine bench runs at reltol 1e-6 and took 133 to 145 s a corner in that run. The output spectrum at tt is shown below (doc/sine_spectrum_tt.png, drawn by `make plots` through crosh/plots.py from the held record of the same run).
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SFDR at ss_hot reads 95.5 dB, because the switch's and the buffer's third-order terms nearly cancel there. The sine bench runs at reltol 1e-6. The whole run took 997 s (`make check`), with the crossings running beside it. The output spectrum at tt is shown below (doc/sine_spectrum_tt.png, drawn by crosh/plots.py from the held record of the same run).
 
 ![Held output spectrum at tt](doc/sine_spectrum_tt.png)
 
 ### 2.1 Error model
 
-crosh/model.py is the model bench of signoff/crosh.toml. At the run's corner it simulates the switch's held value at DC levels across twice full scale, the buffer's DC transfer with a balun on the hold nodes, the buffer's .noise density and hold capacitance, and the output time constant, through the same models and netlist as every other bench. It fits each transfer to a polynomial, composes the switch and the buffer with their signs, adds 2kT/C and buffer noise from a seeded generator and the settling residue, and reads SFDR, THD and SNDR of a 4096-point record with crosh/spectrum.py. It then runs the sine bench's deck at the same corner and prints the difference. At ff, in `signoff sim signoff/crosh.toml model --corner ff` on commit 5fffaae, it read 66.38 dB against 66.47 dB on the transistors. The buffer sets the SFDR at both corners, and the switch's held value is linear to -119 dBc. The model's SFDR is held to its own row, because a circuit slip moves the model and the transistors together. The planted fault bias_diode_wide (a bias diode ten times too wide) drops it to 43.2 dB at tt, against 43.3 dB on the transistors, in the same bench run at tt with the patch applied to a copy of commit 5ab5810. `make curves` draws SFDR and SNDR against level and frequency at tt and ff from the model (doc/model_sfdr_level.png, doc/model_sfdr_frequency.png).
+crosh/model.py is the model bench of signoff/crosh.toml. At the run's corner it simulates the switch's held value at DC levels across twice full scale, the buffer's DC transfer with a balun on the hold nodes, the buffer's .noise density and hold capacitance, and the output time constant, through the same models and netlist as every other bench. It fits each transfer to a polynomial, composes the switch and the buffer with their signs, and reads SFDR and THD of a noiseless 4096-point record with crosh/spectrum.py. SNDR is read from the same record with 2kT/C and buffer noise added from a seeded generator. It then runs the sine bench's deck at the same corner and prints the difference of the two SFDR figures and of the two largest spurs. The model bench runs at every locked corner in CI. In the run above the model read 72.60, 100.04, 69.70 and 66.45 dB at tt, ss_hot, ss_cold and ff, against 72.53, 95.53, 71.15 and 66.46 dB on the transistors. The largest spurs differ by -114.5, -103.4, -85.9 and -120.6 dBc of the fundamental. The buffer sets the SFDR at tt, ss_cold and ff, and the switch's held value is linear to -110 dBc or better. The model's SFDR is held to its own row at tt, because a circuit slip moves the model and the transistors together. The planted fault bias_diode_wide (a bias diode ten times too wide, with the bias layout rebuilt from the patch) drops it to 43.2 dB, against 43.3 dB on the transistors, in the same run. `make curves` draws SFDR and SNDR against level and frequency at tt and ff from the model (doc/model_sfdr_level.png, doc/model_sfdr_frequency.png). The plots in doc/ were drawn by `python3 -m crosh.model curves` from the model.json files of the tt and ff model runs of the run above.
 
 ### 2.2 Crossings and mismatch
 
-Each block's shortest bench was run once outside CI at the sixteen crossings of ss and ff transistors, high and low passives, 1.62 V and 1.98 V, and -40 C and 85 C (`make crossings`). Every row but the gate lead was met at every crossing, and the noise row kept at least 15 % margin (169.2 uV at ff with low passives, 1.62 V, 85 C). The figures are recorded in doc/crossings.md. The offset bench with 300 fixed-seed samples at tt (`make offset300`) gave a mean of -0.34 mV and a sigma of 2.14 mV, recorded in doc/offset300.md.
+Each block's shortest bench was run once outside CI at the sixteen crossings of ss and ff transistors, high and low passives, 1.62 V and 1.98 V, and -40 C and 85 C (`make crossings`, on the tree of commit 81c33e0, every leaf block extracted). Every row but the gate lead was met at every crossing. The switch's on-resistance is at most 262 ohm and the noise row at most 169.2 uV. The figures are recorded in doc/crossings.md. `make switch-record` runs the switch and pedestal benches at the locked corners and the crossings, and its schematic and extracted runs are compared in the switch's substrate-stress failure note. The offset bench with 300 fixed-seed samples at tt (`make offset300`) gave a mean of -0.34 mV and a sigma of 2.14 mV on the tree of commit a6159b7, with the core extracted and the other blocks from their schematics, recorded in doc/offset300.md. It was not rerun with every block extracted.
 
-### 2.3 Drawn core
+### 2.3 Drawn blocks
 
-crosh_core is drawn by layout/crosh_core.py, which reads every size from spice/crosh_core.spice and places devices from the kit's own generators (layout/crosh_devices.tcl, run in Magic by `make layout`). The pair halves are placed ABBA between dummies, the 28 tail units in two rows interleaved by side, R_S and R_T on the axis between the sources, the twenty R_L strips interleaved between dummy strips, and the eight C_H units as A B B A over B A A B. signoff/crosh_core.toml signs off the core alone. The figures of its run in the same CI run are given below.
+Every leaf block is drawn by its own script in layout/, which reads every size from the block's netlist in spice/ and places devices from the kit's own generators (layout/crosh_devices.tcl, run in Magic by `make layout`). The layer table, the via stacks, the schematic reader and the generator call are shared in layout/drawing.py. No router or placer is used. Each block has a substrate tie ring and its ports labelled on metal, and each is signed off alone by its own configuration of kind analog at tt, ss_hot and ff. The figures of those runs in the same CI run are given below.
 
-| Item | Figure |
-|---|---|
-| Area (crosh_core.area_um2) | 12,901 um2 (82.5 um by 156.3 um) |
-| DRC, kit KLayout deck and Magic rules | no errors |
-| LVS, Magic and netgen | match |
-| Core HD3 at 0.4 Vpp differential, extracted, limit -56 dBc | -73.0 dBc at tt, -81.8 dBc at ss_hot, -67.2 dBc at ff |
-| Verdict | SIGNOFF PASS |
+| Block | Configuration | Area | Outline | Own row, limit | Figure (tt, ss_hot, ff) | Verdict |
+|---|---|---|---|---|---|---|
+| crosh_core | signoff/crosh_core.toml | 12,901 um2 | 82.5 by 156.3 um | core_hd3, at most -56 dBc | -73.0, -81.8, -67.2 dBc | SIGNOFF PASS |
+| crosh_bootsw | signoff/crosh_bootsw.toml | 1,168 um2 | 35.9 by 32.5 um | bootsw_ron, at most 300 ohm | 171, 245, 113 ohm | SIGNOFF PASS |
+| crosh_bias | signoff/crosh_bias.toml | 3,613 um2 | 56.6 by 63.8 um | bias_tail_error, at most 10 % | 1.6, 1.4, 2.0 % | SIGNOFF PASS |
+| crosh_clkgen | signoff/crosh_clkgen.toml | 387 um2 | 34.4 by 11.3 um | clkgen_gap, at least 0.5 ns | 1.36, 2.13, 0.91 ns | SIGNOFF PASS |
+| Sum of the four | | 18,070 um2 | | | | |
 
-The drawn core is shown below (doc/crosh_core_layout.png, drawn by `make plots`).
+Every block has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS. The planted layout faults are caught by LVS after the clean match in the same run: pair_drain_crossed in the core and bootsw_deep_well_missing in the switch (the deep n-well left out, so the p-well merges with the substrate and the bodies of the seven NMOS on the boosted net land on vss). The area is each configuration's CELL.area_um2. The drawn blocks are shown below, each device outlined in the colour of its group (drawn by `make plots` through layout/plot_layout.py).
 
 ![Drawn core](doc/crosh_core_layout.png)
+
+![Drawn switch](doc/crosh_bootsw_layout.png)
+
+![Drawn bias block](doc/crosh_bias_layout.png)
+
+![Drawn clock generator](doc/crosh_clkgen_layout.png)
 
 ## 3. Setup
 
@@ -87,11 +94,11 @@ The project needs ngspice, the SKY130 kit under $PDK_ROOT (sky130A, with libs.te
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the sine bench at tt and prints SFDR. |
-| `make check` | Builds the core layout, runs the tests, the sizing and budget scripts, and `signoff run` on each configuration in signoff/, then prints the run time of each bench. It fails on SIGNOFF FAIL or ERROR. |
+| `make check` | Builds the four layouts and the switch's extracted netlist, runs the tests, the sizing and budget scripts, and `signoff run` on each configuration in signoff/, then prints the run time of each bench. It fails on SIGNOFF FAIL or ERROR. |
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason, which is the state of this release.
 
-Other targets are `make curves` (the model's curves of section 2.1, from model bench runs at tt and ff), `make plots` (the spectrum, step response and noise density at tt from the last `signoff run`, and the layout plot), `make crossings` and `make offset300` (the records of section 2.2, outside CI), `make layout` (writes build/gds/crosh_core.gds, which needs Magic and gdstk), `make tables` (regenerates the gm/ID and switch tables in crosh/sizing/tables), `make sizing` (prints the operating points that the tables predict) and `make budget` (prints the error budget at tt and ss_hot).
+Other targets are `make curves` (the model's curves of section 2.1, from model bench runs at tt and ff), `make plots` (the spectrum, step response and noise density at tt from the last `signoff run`, and the layout plots), `make crossings`, `make switch-record` and `make offset300` (the records of section 2.2, outside CI), `make layout` (writes the four GDS files under build/gds/, which needs Magic and gdstk), `make extracted` (Magic's extraction of the switch with the kit's p-well junction added, build/extracted/crosh_bootsw_wells.spice), `make tables` (regenerates the gm/ID and switch tables in crosh/sizing/tables), `make sizing` (prints the operating points that the tables predict) and `make budget` (prints the error budget at tt and ss_hot).
 
 ## 4. Ports
 
@@ -111,14 +118,14 @@ The top cell crosh_th has the following ports.
 | Path | Contents |
 |---|---|
 | spice/ | The four leaf cells and the top cell crosh_th |
-| layout/ | The core layout script, the device generator script and the layout plot |
-| benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power), block benches (clock, switch, pedestal, powerdown) and the core bench (core) |
+| layout/ | One layout script a block, their shared module (drawing.py), the device generator script, the switch's junction script and the layout plot |
+| benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power), block benches (clock, switch, pedestal, powerdown) and the drawn blocks' own benches (core, bootsw_ron, bias_tail, clkgen_gap) |
 | crosh/ | FFT (spectrum.py), error budget (budget.py), error model (model.py), plots (plots.py), corner runner (kit.py), sizing scripts and tables (sizing/) |
-| signoff/ | The configuration of the whole circuit, that of the drawn core, the copy of the locked limits and the pending list |
-| crossings/ | The configuration of the crossings, run outside CI |
-| tests/ | Tests of the FFT, the budget, the model and the plot readers, test inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | The configuration of the whole circuit, one of each drawn block, the copy of the locked limits and the pending list |
+| crossings/ | The configurations of the crossings and of the switch record, run outside CI, and the record's table printer |
+| tests/ | Tests of the FFT, the budget, the model, the plot readers and the switch's junction script, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | Datasheet, design review, crossings and offset records, notes on design failures, plots |
 
 ## 6. Open items
 
-signoff/pending lists what is still open. Only the switch's gate-lead row stands there, which three designs missed and which stays printed as unmet with its best figure and its three records. The differential pedestal that the gate-lead row guards is met with more than 70 % margin at every corner and crossing.
+signoff/pending lists what is still open. Only the switch's gate-lead row stands there, which three designs missed and which stays printed as unmet with its best figure and its three records. The differential pedestal that the gate-lead row guards is met with more than 55 % margin at every corner and crossing.
