@@ -11,7 +11,7 @@ differential input at 1 MS/s into a 150 fF ADC load on each output. Each side
 samples onto a 2 pF MIM hold capacitor through a bootstrapped NMOS switch. An
 open-loop source-degenerated nfet_01v8_lvt pair buffers the held value, and
 its linearity comes from the local gm*R loop of the pair and R_S, so the cell
-has no feedback amplifier. The cell draws 52.2 uW at tt (section 4).
+has no feedback amplifier. The cell draws 52.7 uW at tt (section 4).
 
 The block diagram is given below.
 
@@ -38,7 +38,8 @@ The top cell crosh_th contains four blocks, which are listed below.
      - Input gating, cross-coupled NOR pair with delay chains, drivers of trk
        and hld. pd forces hold.
    * - crosh_bootsw
-     - Bootstrapped nfet_01v8 switch (W 5 um) with a 227 fF boost capacitor.
+     - Bootstrapped nfet_01v8 switch (W 5 um) with a 13 by 13 um MIM boost
+       capacitor (about 340 fF).
        The devices on the boosted net sit in an isolated p-well tied to the
        bottom plate. A release NMOS with a kicked gate pulls the gate net onto
        the plate at the hold edge.
@@ -160,15 +161,16 @@ ss_hot and ff.
 4. Performance
 ==============
 
-The transistor figures of this section were simulated in ngspice by the
-sign-off run of commit 3ae7bbf, which ran ``signoff run signoff/crosh.toml``
-and ``signoff run signoff/crosh_core.toml``. The model rows come from the model
-bench, which that commit did not yet have, run at tt and ff on commit 5fffaae
-(section 4.4). The circuit is the same in both commits. In each run crosh_core is simulated
-as extracted from its layout (capacitance only), and crosh_clkgen, crosh_bootsw
-and crosh_bias from their schematics. The sign-off tool labels every figure of
-signoff/crosh.toml "on the schematic", although its whole-circuit benches hold
-the extracted core. The source column names the netlists in the bench's deck.
+The transistor figures of this section were simulated in ngspice by
+``bash .ci/run`` on a clean clone of commit 81c33e0 with an empty HOME, which
+ran ``signoff run`` on signoff/crosh.toml and on the four drawn blocks' own
+configurations. In that run every leaf block (crosh_clkgen, crosh_bootsw,
+crosh_core and crosh_bias) is simulated as extracted from its layout
+(capacitance only). The switch's extracted netlist carries the kit's p-well
+junction, which Magic gives as area capacitance alone (section 7). Only the
+inter-block wires of the top cell crosh_th stay estimates, because the top is
+not drawn. The sign-off tool labels the figures of signoff/crosh.toml
+"configured", because every listed cell takes its extracted netlist.
 
 4.1 Specification rows
 ----------------------
@@ -195,30 +197,30 @@ A dash marks a row that is not held at tt.
        400 ns after each hold edge, four corners
      - ≥ 48 dB
      - 66.5 dB
-     - 72.6 dB
-     - 96.4 dB
+     - 72.5 dB
+     - 95.5 dB
      - ff
-     - extracted core, other blocks schematic
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - SFDR at the typical corner (sfdr_typical)
      - As sfdr, tt only
      - ≥ 48 dB
-     - 72.6 dB
-     - 72.6 dB
-     - 72.6 dB
+     - 72.5 dB
+     - 72.5 dB
+     - 72.5 dB
      - tt
-     - extracted core, other blocks schematic
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Settling error (settling)
      - 0.4 V differential step at the start of track, read 400 ns after the
        hold edge against the cycle two later, four corners
      - ≤ 1 mV
-     - 0.0072 mV
-     - 0.040 mV
-     - 0.345 mV
+     - 0.0061 mV
+     - 0.041 mV
+     - 0.349 mV
      - ss_hot
-     - extracted core, other blocks schematic
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Input-referred noise (noise)
      - Differential, output .noise from 1 kHz to 100 MHz over the DC gain,
        plus 2kT/C (estimate), four corners
@@ -227,56 +229,56 @@ A dash marks a row that is not held at tt.
      - 147.8 uV
      - 152.0 uV
      - ss_hot
-     - extracted core, bias schematic
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Hold droop (droop)
      - Differential, over 1 us of hold with the input swung to the opposite
        full scale, ff at 85 C only
      - ≤ 0.5 mV
-     - 0.00032 mV
+     - 0.0070 mV
      - –
-     - 0.00032 mV
+     - 0.0070 mV
      - ff, 85 C
-     - extracted core, other blocks schematic
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Offset (offset)
      - Input-referred, untrimmed, sigma of 30 fixed-seed mismatch samples,
        tt only
      - ≤ 4 mV
-     - 2.18 mV
-     - 2.18 mV
-     - 2.18 mV
+     - 1.75 mV
+     - 1.75 mV
+     - 1.75 mV
      - tt
-     - extracted core, other blocks schematic
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Power (power)
      - 1 MS/s, full-scale sine near Nyquist, vdd and the ibias pin, tt only
      - ≤ 60 uW
-     - 52.2 uW
-     - 52.2 uW
-     - 52.2 uW
+     - 52.7 uW
+     - 52.7 uW
+     - 52.7 uW
      - tt
-     - extracted core, other blocks schematic
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Model against transistors on SFDR (model_agreement)
      - Magnitude of the model's SFDR less the transistor SFDR of the sine
        bench at the same corner, tt only
      - ≤ 3 dB
-     - 0.11 dB
-     - 0.11 dB
-     - 0.11 dB
+     - 0.07 dB
+     - 0.07 dB
+     - 0.07 dB
      - tt
-     - model, and transistors with the extracted core
-     - model bench run of commit 5fffaae
+     - model, and transistors with all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - SFDR stretch goal (sfdr_stretch)
      - As sfdr, four corners
      - ≥ 56 dB
      - 66.5 dB
-     - 72.6 dB
-     - 96.4 dB
+     - 72.5 dB
+     - 95.5 dB
      - ff
-     - extracted core, other blocks schematic
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - SNDR of the model with noise (sndr_model, stretch)
      - Error model with kT/C and buffer noise, 4096 points, full scale near
        Nyquist, tt only
@@ -286,11 +288,12 @@ A dash marks a row that is not held at tt.
      - 59.4 dB
      - tt
      - model
-     - model bench run of commit 5fffaae
+     - CI run of commit 81c33e0
 
-Every row of the specification is met, both stretch goals included. The worst spur is the third harmonic (bin 61) at every corner. At
-ss_hot SFDR reads 96.4 dB because the switch's and the buffer's third-order
-terms nearly cancel there.
+Every row of the specification is met, both stretch goals included. The worst
+spur is the third harmonic (bin 61) at every corner. At ss_hot SFDR reads
+95.5 dB because the switch's and the buffer's third-order terms nearly cancel
+there.
 
 4.2 Project rows
 ----------------
@@ -317,59 +320,59 @@ tt, ss_hot and ff.
      - Smaller of the hold-edge and track-edge gaps, both switches on their
        hold capacitors as load
      - ≥ 0.5 ns
-     - 0.673 ns
-     - 0.957 ns
-     - 1.511 ns
+     - 0.938 ns
+     - 1.385 ns
+     - 2.169 ns
      - ff
-     - schematic (clock generator and switches)
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Larger non-overlap gap (clock_gap_ceiling)
      - Larger of the two gaps, same load
      - ≤ 3 ns
-     - 0.679 ns
-     - 0.962 ns
-     - 1.515 ns
+     - 0.948 ns
+     - 1.385 ns
+     - 2.172 ns
      - ss_hot
-     - schematic (clock generator and switches)
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Switch on-resistance (switch_ron)
      - Input 0.8 V to 1.0 V through 500 ohm, ±25 uA probe in track
      - ≤ 300 ohm
-     - 119.4 ohm
-     - 176.9 ohm
-     - 255.7 ohm
+     - 113.8 ohm
+     - 172.2 ohm
+     - 248.3 ohm
      - ss_hot
-     - schematic (clock generator and switches)
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Switch stress margin (switch_stress)
      - vdd + 0.1 V less the largest voltage across any terminal pair of any
        switch device, input up to twice full scale (0.7 V to 1.1 V)
      - ≥ 0 mV
-     - 13.8 mV
-     - 19.3 mV
-     - 22.4 mV
+     - 11.9 mV
+     - 48.1 mV
+     - 51.8 mV
      - ss_cold
-     - schematic (clock generator and switches)
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Gate lead at the hold edge (switch_gate_lead)
      - Gate below vin + V_T when the bottom plate has moved 10 mV, 1.1 V input
      - ≥ 0 mV
-     - -933.6 mV
-     - -884.1 mV
-     - -691.1 mV
+     - -987.1 mV
+     - -917.6 mV
+     - -716.2 mV
      - ff (unmet)
-     - schematic (clock generator and switches)
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Differential pedestal (switch_pedestal)
      - 1.0 V against 0.8 V through 500 ohm, read 400 ns after the hold edge,
        magnitude
      - ≤ 2 mV
-     - 0.387 mV
-     - 0.424 mV
-     - 0.456 mV
+     - 0.530 mV
+     - 0.596 mV
+     - 0.685 mV
      - ff
-     - schematic (clock generator and switches)
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - ibias pin margin in power-down (powerdown_ibias)
      - Pin inside vss - 0.1 V and vdd + 0.1 V with pd high and 1 uA into ibias
      - ≥ 0 mV
@@ -377,18 +380,18 @@ tt, ss_hot and ff.
      - 785.3 mV
      - 857.8 mV
      - ss_hot
-     - extracted core, other blocks schematic
-     - sign-off run of commit 3ae7bbf
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Wake-up error (powerdown_wake)
      - Fourth held sample after pd falls against the tenth, +0.1 V
        differential input
      - ≤ 1 mV
-     - 6.5e-8 mV
-     - 6.5e-8 mV
-     - 1.3e-5 mV
-     - ss_hot
-     - extracted core, other blocks schematic
-     - sign-off run of commit 3ae7bbf
+     - 3.4e-8 mV
+     - 1.9e-5 mV
+     - 2.8e-5 mV
+     - ss_cold
+     - all four leaf blocks extracted
+     - CI run of commit 81c33e0
    * - Core third harmonic (core_hd3)
      - 0.4 Vpp differential at 488.3 kHz on the hold nodes through a balun
        and 500 ohm, 150 fF load
@@ -397,35 +400,78 @@ tt, ss_hot and ff.
      - -73.0 dBc
      - -67.2 dBc
      - ff
-     - extracted core, bias schematic
-     - sign-off run of commit 3ae7bbf
+     - extracted core
+     - CI run of commit 81c33e0
    * - Model SFDR (model_sfdr)
      - The error model's own SFDR, 4096 points, full scale near Nyquist, tt
        only
      - ≥ 48 dB
-     - 72.5 dB
-     - 72.5 dB
-     - 72.5 dB
+     - 72.6 dB
+     - 72.6 dB
+     - 72.6 dB
      - tt
      - model
-     - model bench run of commit 5fffaae
-   * - Area (crosh_core.area_um2)
-     - Drawn crosh_core
+     - CI run of commit 81c33e0
+   * - Model spur error (model_spur_error)
+     - Largest spur of the model less that of the transistors, both relative
+       to the fundamental, four corners
+     - ≤ -70 dBc
+     - -120.6 dBc
+     - -114.5 dBc
+     - -85.9 dBc
+     - ss_cold
+     - model, and transistors with all four leaf blocks extracted
+     - CI run of commit 81c33e0
+   * - Drawn switch on-resistance (bootsw_ron)
+     - The switch alone, trk and hld from bench sources with 200 ps edges
+       through 100 ohm, input 0.8 V to 1.0 V through 500 ohm, four hold
+       capacitor units as load, tt, ss_hot and ff
+     - ≤ 300 ohm
+     - 112.6 ohm
+     - 171.3 ohm
+     - 245.5 ohm
+     - ss_hot
+     - extracted switch (Magic alone)
+     - CI run of commit 81c33e0
+   * - Tail current error (bias_tail_error)
+     - The bias block alone, 1 uA into ibias, one core's 28 tail units over
+       R_T as load, tt, ss_hot and ff
+     - ≤ 10 %
+     - 1.44 %
+     - 1.62 %
+     - 1.98 %
+     - ff
+     - extracted bias block
+     - CI run of commit 81c33e0
+   * - Drawn clock gap (clkgen_gap)
+     - The clock generator alone, clk through 100 ohm, two switch netlists on
+       their hold capacitors as load, tt, ss_hot and ff
+     - ≥ 0.5 ns
+     - 0.908 ns
+     - 1.358 ns
+     - 2.134 ns
+     - ff
+     - extracted clock generator, switches schematic
+     - CI run of commit 81c33e0
+   * - Area of the four drawn blocks
+     - Sum of each configuration's CELL.area_um2 (section 7)
      - none
      - –
-     - 12,901 um2
+     - 18,070 um2
      - –
      - –
      - layout
-     - sign-off run of commit 3ae7bbf
+     - CI run of commit 81c33e0
 
 Every project row is met except the gate lead, which is unmet at every corner
 and stands as out of reach after three designs. Its records are the three
 gate-lead attempts among the design failure notes. The differential pedestal
-that the row guards stays under 0.5 mV at every corner. Two planted faults of
-signoff/crosh.toml (pd_switch_in_ibias, rs_quarter_length) and one of
-signoff/crosh_core.toml (pair_drain_crossed) were caught in the same run. The
-model fault bias_diode_wide is described in section 4.4.
+that the row guards stays under 0.7 mV at every corner. The three planted
+faults of signoff/crosh.toml (pd_switch_in_ibias, rs_quarter_length and
+bias_diode_wide, each with the layout rebuilt from its patch) and the layout
+faults pair_drain_crossed (signoff/crosh_core.toml) and
+bootsw_deep_well_missing (signoff/crosh_bootsw.toml) were caught in the same
+run. The drawn blocks' own rows are held at tt, ss_hot and ff.
 
 4.3 Other bench figures
 -----------------------
@@ -448,37 +494,37 @@ below, from the same run.
      - 0.883
      - 0.912
      - noise
-     - extracted core, bias schematic
+     - all four leaf blocks extracted
    * - Buffer noise, input-referred
      - 113.9 uV
      - 134.5 uV
      - 138.2 uV
      - noise
-     - extracted core, bias schematic
+     - all four leaf blocks extracted
    * - 2kT/C noise
      - 51.1 uV
      - 61.3 uV
      - 63.4 uV
      - noise
-     - extracted core, bias schematic
+     - all four leaf blocks extracted
    * - Supply current, tt only
      - –
-     - 28.0 uA
+     - 28.3 uA
      - –
      - power
-     - extracted core, other blocks schematic
+     - all four leaf blocks extracted
    * - Delay from the clk fall to hld
-     - 1.50 ns
-     - 2.19 ns
-     - 3.40 ns
+     - 2.17 ns
+     - 3.15 ns
+     - 4.87 ns
      - clock
-     - schematic (clock generator and switches)
+     - all four leaf blocks extracted
    * - Bend of the switch opening instant over full scale
      - 0 ps
-     - 1 ps
      - 2 ps
+     - 3 ps
      - switch
-     - schematic (clock generator and switches)
+     - all four leaf blocks extracted
 
 4.4 Error model
 ---------------
@@ -494,87 +540,108 @@ is fitted to a polynomial (fifth order for the switch, ninth for the buffer)
 with its signs, so that third-order terms of the two blocks add or cancel as
 they do on the transistors. The model composes the two, adds 2kT/C at the hold
 nodes and the buffer's sampled noise at the output from a seeded generator,
-keeps the settling residue of the previous sample, and takes SFDR, THD and
-SNDR of a 4096-point coherent record at 492 kHz. The same bench runs the sine
-bench's deck at that corner. Its figures are given below.
+keeps the settling residue of the previous sample, and takes SFDR and THD of
+the 4096-point coherent record at 492 kHz without noise, and SNDR of the same
+record with noise. A noisy record would hold SFDR under its own noise floor,
+near 80 dB, while the transistor benches are noiseless. The same bench runs
+the sine bench's deck at that corner and prints both the difference of the two
+SFDR figures and the difference of the two largest spurs, each relative to its
+fundamental (model_spur_error). It runs at every locked corner. Its figures are
+given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 36 13 13 13 13 12
 
    * - Figure
      - tt
+     - ss_hot
+     - ss_cold
      - ff
      - Unit
    * - Model SFDR
-     - 72.46
-     - 66.38
-     - dB
-   * - Model THD
-     - -72.14
-     - -66.30
+     - 72.60
+     - 100.04
+     - 69.70
+     - 66.45
      - dB
    * - Model SNDR
-     - 59.42
-     - 59.26
+     - 59.41
+     - 59.39
+     - 60.56
+     - 59.25
      - dB
    * - Transistor SFDR, sine bench deck
-     - 72.57
-     - 66.47
+     - 72.53
+     - 95.53
+     - 71.15
+     - 66.46
      - dB
    * - Difference in magnitude
-     - 0.11
-     - 0.09
+     - 0.07
+     - 4.51
+     - 1.45
+     - 0.02
      - dB
-   * - Switch gain, held against input
-     - 0.9981
-     - 0.9979
-     -
+   * - Largest spurs, model less transistors
+     - -114.5
+     - -103.4
+     - -85.9
+     - -120.6
+     - dBc
    * - Switch third harmonic at full scale
-     - -119.2
-     - -119.4
+     - -116.4
+     - -129.2
+     - -109.7
+     - -116.2
      - dBc
-   * - Buffer gain
-     - 0.8834
-     - 0.8673
-     -
    * - Buffer third harmonic at full scale
-     - -72.66
-     - -66.44
+     - -72.61
+     - -135.3
+     - -69.54
+     - -66.42
      - dBc
-   * - Common-mode pedestal
-     - -1.47
-     - -0.65
-     - mV
    * - Output time constant
      - 98.0
+     - 127.4
+     - 120.1
      - 72.9
      - ns
    * - Hold-node capacitance
      - 2.204
+     - 2.460
+     - 2.461
      - 1.965
      - pF
    * - 2kT/C noise
      - 61.3
+     - 63.4
+     - 51.1
      - 57.2
      - uV
    * - Buffer noise, input-referred
      - 134.5
+     - 138.2
+     - 113.9
      - 126.3
      - uV
 
-The figures come from ``signoff sim signoff/crosh.toml model`` at tt and at ff
-on commit 5fffaae, with crosh_core extracted and the other blocks from their
-schematics. At both corners the buffer sets the SFDR, and the switch's held
-value is linear to better than -119 dBc.
+The figures come from the model bench in the CI run of commit 81c33e0, with
+every leaf block extracted. At tt, ss_cold and ff the buffer sets the SFDR, and
+the switch's held value is linear to -110 dBc or better. At ss_hot the
+third-order terms of the switch and the buffer nearly cancel, and the model
+and the transistors read 100.0 and 95.5 dB, whose largest spurs differ by
+-103 dBc of the fundamental. The agreement row (model_agreement) is held at tt
+alone, as the specification asks.
 
 A slip in the bias moves the model and the transistors together, so the
 agreement row alone can't catch it. The planted fault bias_diode_wide draws the
 bias diode ten times wider than a tail unit, which cuts the tail current to
-about a third. With it the model bench at tt read a model SFDR of 43.2 dB
-against 43.3 dB on the transistors (0.12 dB apart), so the model_sfdr row
-fails while model_agreement still passes. That run was made with the patch
-applied to a copy of commit 5ab5810.
+about a third. The fault is built with ``make layout``, so the drawn bias
+block is rebuilt from the patched netlist and extracted. With it the model
+bench at tt read a model SFDR of 43.2 dB against 43.3 dB on the transistors,
+so the model_sfdr row fails while model_agreement still passes. That run is
+the faults check of the CI run of commit 81c33e0.
 
 4.5 Crossings and 300-sample offset
 -----------------------------------
@@ -582,9 +649,9 @@ applied to a copy of commit 5ab5810.
 The shortest bench of each block (clock, switch, pedestal, step, noise and
 powerdown) was run once outside CI at the sixteen crossings of ss and ff
 transistors, high and low passives, 1.62 V and 1.98 V, and -40 C and 85 C, on
-the tree of commit a6159b7 with the core extracted from its layout. Every row
-but the gate lead was met at every crossing. The tightest figures are given
-below. The full record is the CROSH crossings record.
+the tree of commit 81c33e0 with every leaf block extracted. Every row but the
+gate lead was met at every crossing. The tightest figures are given below. The
+full record is the CROSH crossings record.
 
 .. list-table::
    :header-rows: 1
@@ -600,28 +667,37 @@ below. The full record is the CROSH crossings record.
      - ff_low_1v62_hot
    * - Settling error
      - ≤ 1 mV
-     - 0.35 mV
-     - ff_high_1v62_hot and ff_high_1v98_hot
+     - 0.36 mV
+     - ff_high_1v62_hot
+   * - Non-overlap gap
+     - ≥ 0.5 ns
+     - 0.94 ns
+     - ff_high_1v98_cold
+   * - Larger non-overlap gap
+     - ≤ 3 ns
+     - 2.17 ns
+     - ss_low_1v62_hot
    * - Switch on-resistance
      - ≤ 300 ohm
-     - 275 ohm
-     - ff_low_1v62_hot
+     - 262 ohm
+     - ss_low_1v62_hot
    * - Switch stress margin
      - ≥ 0 mV
-     - 3.37 mV
-     - ss_high_1v98_hot
+     - 11.9 mV
+     - ss_high_1v62_cold
    * - Differential pedestal
      - ≤ 2 mV
-     - 0.54 mV
+     - 0.83 mV
      - ff_low_1v62_cold
    * - Gate lead (unmet)
      - ≥ 0 mV
-     - -1068 mV
+     - -1092 mV
      - ff_high_1v98_cold
 
 The offset bench was run outside CI with 300 fixed-seed mismatch samples at tt
 (``make offset300``) on the tree of commit a6159b7, with the core extracted
-from its layout. It gave a mean of -0.340 mV and a sigma of 2.142 mV against
+from its layout and the other blocks from their schematics. It was not rerun
+with every block extracted. It gave a mean of -0.340 mV and a sigma of 2.142 mV against
 the specification's 4 mV. The record is the CROSH offset record, 300 samples.
 
 5. Curves
@@ -630,45 +706,43 @@ the specification's 4 mV. The record is the CROSH offset record, 300 samples.
 .. figure:: sine_spectrum_tt.png
 
    Held output spectrum at tt, 128 points at 1 MS/s (doc/sine_spectrum_tt.png).
-   Extracted core, other blocks schematic. Drawn by ``make plots`` from the
-   held record at tt of the sign-off run of commit 3ae7bbf.
+   All four leaf blocks extracted. Drawn by crosh/plots.py from the held
+   record at tt of the CI run of commit 81c33e0.
 
 .. figure:: step_response_tt.png
 
    Differential output through the first 0.4 V step of the step bench at tt,
-   with the hold edge and the read marked (doc/step_response_tt.png).
-   Extracted core, other blocks schematic, from ``signoff sim`` of the step
-   bench at tt on commit ca89140, whose figures equal those of the sign-off
-   run of commit 3ae7bbf.
+   with the hold edge and the read marked (doc/step_response_tt.png). All four
+   leaf blocks extracted, from the same run.
 
 .. figure:: noise_density_tt.png
 
    Input-referred buffer noise density at tt (doc/noise_density_tt.png), the
-   output density of .noise over the DC gain. Extracted core, bias schematic,
-   from ``signoff sim`` of the noise bench at tt on commit ca89140, whose
-   figures equal those of the sign-off run of commit 3ae7bbf.
+   output density of .noise over the DC gain. All four leaf blocks extracted,
+   from the same run.
 
 .. figure:: model_sfdr_level.png
 
    SFDR and SNDR of the error model against input level at 492 kHz, at tt and
-   ff (doc/model_sfdr_level.png). Below the peak near -4 dBFS (tt) and -6 dBFS
-   (ff) the largest spur is a bin of the noise floor, so SFDR falls with the
-   level there. Drawn by
-   ``make curves`` from the model bench runs of section 4.4.
+   ff (doc/model_sfdr_level.png). SFDR is read without noise, so it rises by
+   twice the fall in level, as a third harmonic does. Drawn by ``python3 -m
+   crosh.model curves`` from the model.json files of the tt and ff model runs
+   of the same run (``make curves`` makes the same plots from fresh runs).
 
 .. figure:: model_sfdr_frequency.png
 
    SFDR and SNDR of the error model against input frequency at full scale, at
    tt and ff (doc/model_sfdr_frequency.png). The model's transfers are static,
-   so only the settling residue depends on frequency. The spread of about 1 dB
-   comes from the noise that falls in the third harmonic's bin. Drawn by
-   ``make curves`` from the model bench runs of section 4.4.
+   so only the settling residue depends on frequency, and both curves are flat
+   within 0.1 dB. Drawn as the level curves.
 
 .. figure:: crosh_core_layout.png
 
-   Drawn crosh_core with its device groups (doc/crosh_core_layout.png),
-   plotted by ``make plots`` from the layout that the sign-off run of commit
-   3ae7bbf checked.
+   Drawn crosh_core with each device outlined in the colour of its group
+   (doc/crosh_core_layout.png). The plots of the other three blocks are in
+   section 7. Every layout plot is drawn by ``make plots`` through
+   layout/plot_layout.py from the layouts that the CI run of commit 81c33e0
+   checked.
 
 6. Power-down and wake-up
 =========================
@@ -685,8 +759,8 @@ The power-down bench holds pd high for 3 us with the clock running, 1 uA into
 ibias and a +0.1 V differential input, and lowers pd 50 ns before a track
 phase. The first sample after pd falls is held 550 ns later and read 400 ns
 after its hold edge. Its figures are
-given below, with the whole circuit (extracted core, other blocks schematic)
-in the sign-off run of commit 3ae7bbf.
+given below, with the whole circuit (all four leaf blocks extracted) in the CI
+run of commit 81c33e0.
 
 .. list-table::
    :header-rows: 1
@@ -708,61 +782,127 @@ in the sign-off run of commit 3ae7bbf.
      - 857.8 mV
      - 801.7 mV
    * - Supply current with pd high
-     - 0.022 uA
-     - 0.012 uA
-     - 0.0024 uA
-     - 0.049 uA
+     - 0.020 uA
+     - 0.014 uA
+     - 0.0026 uA
+     - 0.042 uA
    * - Error of the first held sample
-     - 0.63 mV
-     - 1.72 mV
-     - 1.91 mV
+     - 0.64 mV
+     - 1.74 mV
+     - 1.92 mV
      - 0.12 mV
    * - Error of the second held sample
-     - 7.2e-5 mV
-     - 1.3e-3 mV
-     - 3.3e-3 mV
-     - 8.8e-6 mV
+     - 7.7e-5 mV
+     - 1.4e-3 mV
+     - 3.4e-3 mV
+     - 5.4e-5 mV
    * - Error of the fourth held sample (limit ≤ 1 mV)
-     - 6.5e-8 mV
-     - 1.3e-5 mV
-     - 3.7e-6 mV
-     - 7.7e-6 mV
+     - 1.9e-5 mV
+     - 6.1e-6 mV
+     - 2.8e-5 mV
+     - 3.4e-8 mV
 
 The supply current excludes the 1 uA into ibias. The first sample after
-wake-up is off by up to 1.91 mV, more than the 1 mV that the row allows for the
-fourth, and the second is within 3.3 uV.
+wake-up is off by up to 1.92 mV, more than the 1 mV that the row allows for the
+fourth, and the second is within 3.4 uV.
 
 7. Area and layout
 ==================
 
-Only crosh_core is drawn. layout/crosh_core.py reads every size from
-spice/crosh_core.spice and places devices from the kit's own generators. The
-outline is 82.5 um by 156.3 um, and the area is 12,901 um2.
-
-Matching is by common centroid. The pair halves are placed A B B A between
-dummies, the 28 tail units in two rows interleaved by side with a dummy at
-each end, and R_S and R_T on the axis between the sources. The twenty R_L
-strips are interleaved between dummy strips, and the eight C_H units are
-placed A B B A over B A A B. C_BW is split into two crossed halves so that
-both outputs carry the same bottom-plate parasitic.
-
-The checks of the drawn core in the sign-off run of commit 3ae7bbf are given
-below.
+Every leaf block is drawn by its own script in layout/, which reads every size
+from the block's netlist in spice/ and places devices from the kit's own
+generators, run in Magic. The placement, matching and wiring are in each
+script, and the layer table, via stacks, schematic reader and generator call
+are shared in layout/drawing.py. Each block has a substrate tie ring and its
+ports labelled on metal, and each is signed off alone by its own configuration
+at tt, ss_hot and ff. The top cell crosh_th is not drawn. The blocks' areas in
+the CI run of commit 81c33e0 are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 20 20 20 20 20
 
-   * - Check
-     - Result
-   * - DRC, kit KLayout deck and Magic rules
-     - No violation. Antenna rules and density rules were not run.
-   * - LVS, Magic extraction and netgen
-     - 68 devices and 7 ports match
-   * - Extraction
-     - 569.7 fF of wiring capacitance, no wire resistance
-   * - Planted fault pair_drain_crossed
-     - Caught by LVS
+   * - Block
+     - Outline
+     - Area
+     - Wiring capacitance
+     - Verdict of its configuration
+   * - crosh_core
+     - 82.5 by 156.3 um
+     - 12,901 um2
+     - 569.7 fF
+     - SIGNOFF PASS
+   * - crosh_bootsw
+     - 35.9 by 32.5 um
+     - 1,168 um2
+     - 109.9 fF
+     - SIGNOFF PASS
+   * - crosh_bias
+     - 56.6 by 63.8 um
+     - 3,613 um2
+     - 40.1 fF
+     - SIGNOFF PASS
+   * - crosh_clkgen
+     - 34.4 by 11.3 um
+     - 387 um2
+     - 51.8 fF
+     - SIGNOFF PASS
+   * - Sum
+     - –
+     - 18,070 um2
+     - –
+     - –
+
+Each block has no violation in the kit's KLayout deck or in Magic's rules and
+matches its schematic in netgen. Antenna and density rules were not run. The
+areas are each configuration's CELL.area_um2 and the wiring capacitance its
+CELL.wiring_fF.
+
+In crosh_core matching is by common centroid. The pair halves are placed
+A B B A between dummies, the 28 tail units in two rows interleaved by side
+with a dummy at each end, and R_S and R_T on the axis between the sources. The
+twenty R_L strips are interleaved between dummy strips, and the eight C_H units
+are placed A B B A over B A A B. C_BW is split into two crossed halves so that
+both outputs carry the same bottom-plate parasitic.
+
+crosh_bootsw has three wells. A deep n-well on vdd holds the isolated p-well of
+the seven NMOS on the boosted net, whose p-taps are tied to the bottom plate.
+The n-well of the charge, pass and latch PMOS is tied to the top plate, and
+lift, rest and the kick inverter's PMOS sit in a vdd n-well. The boost MIM has
+its metal 3 plate on the bottom plate and its upper plate on the top plate.
+The gate net runs on li1 and metal 1, and the hold node leaves on the side
+away from trk and hld. The drawn p-well is 115.3 um2 with a 44.8 um
+perimeter. Magic gives its junction as area capacitance alone (about 14 fF),
+so the netlist that is signed off is Magic's extraction with the kit's typical
+pw2dn junction at the drawn area and perimeter added in place of it (44.6 fF
+in all, 30.7 fF added, by layout/junctions.py). The kit's junction moved the
+switch's R_on and stress margin by more than a tenth of their margins, which
+the switch's substrate-stress failure note records.
+
+crosh_bias places the diode unit, the power-down switch, the pull-down and the
+pd inverter in one row above R_D, whose fourteen strips are laid in series
+between a dummy strip at each end. crosh_clkgen places its NMOS on the
+substrate and its PMOS in one vdd n-well, one column a gate input, with trk
+and hld fed back from the driven outputs.
+
+The planted layout faults are caught by LVS after the clean match in the same
+run: pair_drain_crossed (a drain via of M1 dropped on the other output bus) in
+the core, and bootsw_deep_well_missing (the deep n-well left out, so the
+p-well merges with the substrate and the seven NMOS bodies land on vss) in the
+switch.
+
+.. figure:: crosh_bootsw_layout.png
+
+   Drawn crosh_bootsw with each device outlined in the colour of its group
+   (doc/crosh_bootsw_layout.png).
+
+.. figure:: crosh_bias_layout.png
+
+   Drawn crosh_bias (doc/crosh_bias_layout.png).
+
+.. figure:: crosh_clkgen_layout.png
+
+   Drawn crosh_clkgen (doc/crosh_clkgen_layout.png).
 
 8. What was not verified
 ========================
@@ -774,28 +914,31 @@ The following was not verified, for the reasons given.
 * The noise figure is an estimate from .noise at a fixed operating point plus
   2kT/C of the extracted hold capacitance, because ngspice has no periodic
   noise analysis and its devices are silent in transient.
-* Only crosh_core is drawn. The switches, the clock generator and the bias
-  are simulated from their schematics, with estimated wire loads between
-  blocks (0.15 fF/um of metal 2) and 2 fF on internal nets.
-* The core is extracted for capacitance only, so wire resistance is not
+* The top cell crosh_th is not drawn, so the wires between the blocks are
+  estimates (0.15 fF/um of metal 2).
+* Every block is extracted for capacitance only, so wire resistance is not
   simulated.
-* The p-well junction of the switch is a fixed depletion capacitance at 1 V
-  reverse bias, because the kit's pw2dn subcircuit stops every transient of
-  the switch.
+* The switch's p-well junction is the kit's typical depletion capacitance at
+  1 V reverse bias at every corner, because an extracted netlist holds numbers
+  only and the kit's pw2dn subcircuit stops every transient of the switch.
+  The deep n-well's junction to the substrate is Magic's area capacitance.
 * The gate-lead row is unmet at every corner and crossing, after three
   designs.
 * The error model's transfers are static. The switch's tracking during the
   track phase (its on-resistance against the source) and any charge injection
-  that depends on the input's slope are not in the model. The model was run
-  at tt and ff, where it agreed with the transistors within 0.11 dB, and not
-  at ss_hot or ss_cold. At ss_hot the transistors read 96.4 dB because the
+  that depends on the input's slope are not in the model. At ss_hot the
+  model and the transistors read 100.0 and 95.5 dB, because the
   third-order terms cancel there.
 * The model draws the buffer's sampled noise white, from the integral of its
   .noise density, so the flicker share (2.1 % of the noise power at tt in the
   noise bench) is not correlated from sample to sample.
-* Mismatch is simulated only by the offset bench, at tt. The core's own
-  sign-off simulates no mismatch.
-* The crossings and the 300-sample offset run were made outside CI on the
-  tree of commit a6159b7. The sine, droop, offset and power benches were not
-  run at the crossings.
-* Antenna and density rules were not run on the drawn core.
+* Mismatch is simulated only by the offset bench, at tt. The drawn blocks'
+  own sign-offs simulate no mismatch.
+* The crossings were run outside CI on the tree of commit 81c33e0, and the
+  300-sample offset run on the tree of commit a6159b7, before the switch, the
+  bias block and the clock generator were drawn. The sine, droop, offset and
+  power benches were not run at the crossings.
+* Antenna and density rules were not run on the drawn blocks.
+* The clock generator's own row loads it with the switch's schematic, not its
+  extraction, because its configuration lists that block alone. The
+  whole-circuit clock bench loads it with the extracted switches.
