@@ -4,7 +4,6 @@
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
-MAGIC    ?= magic
 PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
