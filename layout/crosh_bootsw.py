@@ -72,10 +72,6 @@ def row(block, entries, y, gaps=None):
     return placed
 
 
-def stack(block, x, y, low, high):
-    block.via(x, y, low, high)
-
-
 # ------------------------------------------------------------------------------
 # Switch
 # ------------------------------------------------------------------------------
@@ -116,35 +112,35 @@ def build(block):
     for strip in (drop["right"], guard["left"]):
         block.strap(strip, strip[1], bridge_y + 0.15)
     pulldown_x = (drop["right"][0] + guard["left"][2]) / 2
-    stack(block, pulldown_x, bridge_y, 1, 3)
+    block.via(pulldown_x, bridge_y, 1, 3)
 
     # input between follow and switch, output from the switch's far strip
     block.rect("met1", follow["right"][0], 0.2, switch["left"][2], 0.8)
     vin_x = (follow["right"][0] + switch["left"][2]) / 2
-    stack(block, vin_x, 0.5, 1, 2)
+    block.via(vin_x, 0.5, 1, 2)
     vout_y = 0.3
-    stack(block, centre(switch["right"])[0], vout_y, 1, 2)
+    block.via(centre(switch["right"])[0], vout_y, 1, 2)
 
     # release: reset to the release gate pad, met3 up to latch and the kick capacitor
     release_x = centre(release["pad"])[0]
     reset_x = centre(reset["right"])[0]
     pad_y = centre(release["pad"])[1]
-    stack(block, reset_x, centre(reset["right"])[1], 1, 2)
+    block.via(reset_x, centre(reset["right"])[1], 1, 2)
     block.wire(2, reset_x, centre(reset["right"])[1], reset_x, pad_y)
     block.wire(2, release_x, pad_y, reset_x, pad_y)
     block.rect("met1", release["pad"][0], pad_y - 0.28, release["pad"][2], pad_y)
     pad_y -= 0.12
-    stack(block, release_x, pad_y, 1, 3)
+    block.via(release_x, pad_y, 1, 3)
 
     # pass gate from the track device, met3 up to pass and down to lift and start
     pass_x = centre(track["right"])[0]
-    stack(block, pass_x, centre(track["right"])[1], 1, 3)
+    block.via(pass_x, centre(track["right"])[1], 1, 3)
 
     # hold clock to drop, vdd to guard
     hld_x, hld_pad = centre(drop["pad"])[0], centre(drop["pad"])[1] - 0.12
-    stack(block, hld_x, hld_pad, 1, 3)
+    block.via(hld_x, hld_pad, 1, 3)
     guard_x, guard_pad = centre(guard["pad"])[0], centre(guard["pad"])[1] - 0.12
-    stack(block, guard_x, guard_pad, 1, 2)
+    block.via(guard_x, guard_pad, 1, 2)
 
     # ------------------------------------------------------------------------------
     # Deep n-well, its n-well ring and vdd taps
@@ -165,7 +161,7 @@ def build(block):
     block.stripe(hole[0] - 0.5, hole[3] + 0.5, taps_end, hole[3] + 0.93, implant="nsdm")
     vdd_bottom = hole[1] - 0.715
     block.wire(2, guard_x, guard_pad, guard_x, vdd_bottom)
-    stack(block, guard_x, vdd_bottom, 1, 2)
+    block.via(guard_x, vdd_bottom, 1, 2)
 
     # ------------------------------------------------------------------------------
     # Top plate n-well: latch, charge and pass
@@ -196,26 +192,26 @@ def build(block):
     for strip in (latch["right"], charge["right"]):
         block.strap(strip, strip[1], top_tap + 0.2)
     side_x, side_y = centre(passing["right"])[0] + 0.7, centre(passing["right"])[1]
-    stack(block, centre(passing["right"])[0], side_y, 1, 2)
+    block.via(centre(passing["right"])[0], side_y, 1, 2)
     block.wire(2, centre(passing["right"])[0], side_y, side_x, side_y)
     block.wire(2, side_x, side_y, side_x, top_tap + 0.215)
-    stack(block, side_x, top_tap + 0.215, 1, 2)
+    block.via(side_x, top_tap + 0.215, 1, 2)
 
     # release and pass gate up from the well
-    stack(block, centre(latch["left"])[0], centre(latch["left"])[1], 1, 3)
+    block.via(centre(latch["left"])[0], centre(latch["left"])[1], 1, 3)
     block.wire(3, release_x, pad_y, release_x, centre(latch["left"])[1])
     block.wire(3, release_x, centre(latch["left"])[1], centre(latch["left"])[0], centre(latch["left"])[1])
     pass_pad = centre(passing["pad"])[1] + 0.12
     block.rect("met1", passing["pad"][0], pass_pad - 0.1, passing["pad"][2], pass_pad + 0.16)
-    stack(block, centre(passing["pad"])[0], pass_pad, 1, 3)
+    block.via(centre(passing["pad"])[0], pass_pad, 1, 3)
     block.wire(3, pass_x, centre(track["right"])[1], pass_x, pass_pad)
 
     # charge from vdd on the ring's top taps
     charge_x, charge_y = centre(charge["left"])
-    stack(block, charge_x, charge_y, 1, 2)
+    block.via(charge_x, charge_y, 1, 2)
     block.wire(2, charge_x, charge_y, charge_x, hole[3] + 0.715)
     block.wire(2, charge_x, hole[3] + 0.715, riser_x - 1.6, hole[3] + 0.715)
-    stack(block, riser_x - 1.6, hole[3] + 0.715, 1, 2)
+    block.via(riser_x - 1.6, hole[3] + 0.715, 1, 2)
 
     # ------------------------------------------------------------------------------
     # Boost capacitor, met3 plate on the bottom plate, met4 plate on the top plate
@@ -227,10 +223,10 @@ def build(block):
     plate = max(boost("met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     plate3 = boost("met3")[0]
     bottom_x = tap_right + STRIPE / 2
-    stack(block, bottom_x, gate_y, 1, 3)
+    block.via(bottom_x, gate_y, 1, 3)
     block.wire(3, bottom_x, gate_y, bottom_x, plate3[1] + 1.0, width=0.3)
     top_x = well_x0 + 1.2
-    stack(block, top_x, top_tap + 0.215, 1, 4)
+    block.via(top_x, top_tap + 0.215, 1, 4)
     over_y = plate3[3] + 0.6
     block.wire(4, top_x, top_tap + 0.215, top_x, over_y)
     block.wire(4, top_x, over_y, centre(plate)[0], over_y)
@@ -270,32 +266,32 @@ def build(block):
     # kick node: inverter drains and the kick capacitor's met3 plate
     kick_x = centre(kick_p["left"])[0]
     for device in (kick_p, kick_n):
-        stack(block, kick_x, centre(device["left"])[1], 1, 3)
+        block.via(kick_x, centre(device["left"])[1], 1, 3)
     block.wire(3, kick_x, centre(kick_n["left"])[1], kick_x, centre(kick_p["left"])[1])
 
     # pass gate down to lift and start
     for device in (lift, start):
-        stack(block, pass_x, centre(device["left"])[1], 1, 3)
+        block.via(pass_x, centre(device["left"])[1], 1, 3)
     block.wire(3, pass_x, centre(start["left"])[1], pass_x, centre(track["right"])[1])
 
     # pulldown down to rest
-    stack(block, pulldown_x, centre(rest["left"])[1], 1, 3)
+    block.via(pulldown_x, centre(rest["left"])[1], 1, 3)
     block.wire(3, pulldown_x, centre(rest["left"])[1], pulldown_x, bridge_y)
 
     # hold clock: rest and clear pads, and down from the drop pad
     block.wire(3, hld_x, hld_pad, hld_x, hld_y)
-    stack(block, hld_x, hld_y, 2, 3)
+    block.via(hld_x, hld_y, 2, 3)
 
     # bottom plate from clear and start, below the ground row
     low_y = min(d["diff"][1] for d in nmos.values()) - 0.5
     for strip in (clear["left"], start["right"]):
         block.strap(strip, low_y - 0.16, strip[3])
-        stack(block, centre(strip)[0], low_y, 1, 2)
+        block.via(centre(strip)[0], low_y, 1, 2)
     block.wire(2, centre(clear["left"])[0], low_y, centre(start["right"])[0], low_y)
     plate_x = (release_x + pass_x) / 2 + 0.6
-    stack(block, plate_x, low_y, 2, 3)
+    block.via(plate_x, low_y, 2, 3)
     block.wire(3, plate_x, low_y, plate_x, tap_bottom + 0.3)
-    stack(block, plate_x, tap_bottom + 0.3, 1, 3)
+    block.via(plate_x, tap_bottom + 0.3, 1, 3)
 
     # ground sources down to the substrate ring
     vss_y = low_y - 0.8
@@ -316,7 +312,7 @@ def build(block):
     block.wire(3, feed_x, feed_y, feed_x, kick_plate3[1] + 1.0, width=0.3)
     block.wire(3, feed_x, feed_y, kick_x, feed_y)
     release_y = kick_plate3[3] + 0.6
-    stack(block, release_x, release_y, 3, 4)
+    block.via(release_x, release_y, 3, 4)
     block.wire(4, centre(kick_plate)[0], release_y, release_x, release_y)
     block.wire(4, centre(kick_plate)[0], release_y, centre(kick_plate)[0], kick_plate[3] - 0.5)
 
@@ -328,14 +324,14 @@ def build(block):
     steady_plate = max(steady("met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     steady_plate3 = steady("met3")[0]
     steady_y = centre(steady_plate)[1]
-    stack(block, pass_x, steady_y, 3, 4)
+    block.via(pass_x, steady_y, 3, 4)
     block.wire(4, pass_x, steady_y, centre(steady_plate)[0], steady_y)
     supply_x = hole[2] + 0.715
     supply_y = steady_plate3[1] + 0.4
     block.wire(3, steady_plate3[2] - 0.2, supply_y, steady_plate3[2] + 0.6, supply_y)
     block.wire(3, steady_plate3[2] + 0.6, supply_y, steady_plate3[2] + 0.6, hole[1] - 0.715)
     block.wire(3, supply_x, hole[1] - 0.715, steady_plate3[2] + 0.6, hole[1] - 0.715)
-    stack(block, supply_x, hole[1] - 0.715, 1, 3)
+    block.via(supply_x, hole[1] - 0.715, 1, 3)
 
     # ------------------------------------------------------------------------------
     # Substrate ring, clock lines and ports
@@ -351,7 +347,7 @@ def build(block):
     for net, y, columns in (("trk", trk_y, (kick_p, lift)), ("hld", hld_y, (rest,))):
         for device in columns:
             x = centre(device["pad"])[0]
-            stack(block, x, y, 1, 2)
+            block.via(x, y, 1, 2)
         block.wire(2, x0 - STRIPE - 0.6, y, max(centre(d["pad"])[0] for d in columns), y)
         block.label(net, 2, x0 - STRIPE - 0.6, y)
 
