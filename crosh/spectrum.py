@@ -121,12 +121,26 @@ def read_elapsed(path):
     return float(found.group(1))
 
 
+def report(result, suffix=""):
+    print(f"sfdr{suffix}_db = {result['sfdr_db']:.3f}")
+    print(f"thd{suffix}_db = {result['thd_db']:.3f}")
+    print(f"spur{suffix}_bin = {result['spur_bin']}")
+    print(f"fundamental{suffix}_bin = {result['fundamental_bin']}")
+    print(f"amplitude{suffix}_mv = {1e3 * result['amplitude']:.4f}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="SFDR of a coherent held record")
-    parser.add_argument("record", help="wrdata file; relative paths are taken in $SIGNOFF_DIR when set")
+    parser = argparse.ArgumentParser(description="SFDR of coherent held records")
+    parser.add_argument("records", nargs="+", help="wrdata files; relative paths are taken in $SIGNOFF_DIR when set")
+    parser.add_argument("--names", help="one name a record, with commas, when there are several")
     parser.add_argument("--points", type=int, default=POINTS)
     parser.add_argument("--rusage", help="output of the deck's 'rusage everything'")
     arguments = parser.parse_args(argv)
+
+    names = arguments.names.split(",") if arguments.names else []
+    if len(arguments.records) > 1 and len(names) != len(arguments.records):
+        print(f"spectrum: {len(arguments.records)} records need as many names", file=sys.stderr)
+        return 2
 
     def locate(name):
         path = pathlib.Path(name)
@@ -135,17 +149,23 @@ def main(argv=None):
         return path
 
     try:
-        result = analyse(read_record(locate(arguments.record)), points=arguments.points)
+        results = [analyse(read_record(locate(record)), points=arguments.points) for record in arguments.records]
         elapsed = read_elapsed(locate(arguments.rusage)) if arguments.rusage else None
     except (RecordError, OSError) as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
 
-    print(f"sfdr_db = {result['sfdr_db']:.3f}")
-    print(f"thd_db = {result['thd_db']:.3f}")
-    print(f"spur_bin = {result['spur_bin']}")
-    print(f"fundamental_bin = {result['fundamental_bin']}")
-    print(f"amplitude_mv = {1e3 * result['amplitude']:.4f}")
+    if len(results) == 1:
+        report(results[0])
+    else:
+        # the worse record sets the row, each is printed for the datasheet
+        for name, result in zip(names, results):
+            report(result, f"_{name}")
+        worst = min(range(len(results)), key=lambda index: results[index]["sfdr_db"])
+        print(f"sfdr_db = {results[worst]['sfdr_db']:.3f}")
+        print(f"worst_record = {worst}")
+        lead = (results[0]["phase_deg"] - results[1]["phase_deg"] + 180.0) % 360.0 - 180.0
+        print(f"phase_lead_deg = {lead:.3f}")
     if elapsed is not None:
         print(f"run_time_s = {elapsed:.1f}")
     return 0

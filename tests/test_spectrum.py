@@ -151,3 +151,40 @@ def test_command_without_run_time_prints_nothing(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert spectrum.main(["held.txt", "--rusage", "rusage.txt"]) == 1
     assert "sfdr_db" not in capsys.readouterr().out
+
+
+# several records, the worse one sets sfdr_db
+
+def quadrature(tmp_path, first_dbc, second_dbc):
+    lead = tone(amplitude=0.2, bin_index=BIN)
+    n = np.arange(POINTS)
+    shifted = 0.2 * np.sin(2 * np.pi * BIN * n / POINTS + np.pi / 2)
+    write_record(tmp_path / "held_i.txt", shifted + tone(order=3, amplitude=level(first_dbc)))
+    write_record(tmp_path / "held_q.txt", lead + tone(order=3, amplitude=level(second_dbc)))
+
+
+@pytest.mark.parametrize("first, second", [(-62.0, -54.0), (-54.0, -62.0)])
+def test_command_takes_worse_record(tmp_path, monkeypatch, capsys, first, second):
+    quadrature(tmp_path, first, second)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert spectrum.main(["held_i.txt", "held_q.txt", "--names", "i,q"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["sfdr_i_db"]) == pytest.approx(-first, abs=0.1)
+    assert float(lines["sfdr_q_db"]) == pytest.approx(-second, abs=0.1)
+    assert float(lines["sfdr_db"]) == pytest.approx(54.0, abs=0.1)
+    assert int(lines["worst_record"]) == (0 if first > second else 1)
+    assert float(lines["phase_lead_deg"]) == pytest.approx(90.0, abs=0.01)
+
+
+def test_command_needs_a_name_per_record(tmp_path, monkeypatch, capsys):
+    quadrature(tmp_path, -60.0, -60.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert spectrum.main(["held_i.txt", "held_q.txt"]) == 2
+    assert "sfdr_db" not in capsys.readouterr().out
+
+
+def test_command_with_one_garbled_record_prints_nothing(tmp_path, monkeypatch, capsys):
+    quadrature(tmp_path, -60.0, -60.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert spectrum.main(["held_i.txt", str(CASES / "garbled_record.txt"), "--names", "i,q"]) == 1
+    assert "sfdr_db" not in capsys.readouterr().out
