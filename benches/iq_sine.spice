@@ -34,7 +34,8 @@ Cadcn_q   voutn_q  0       150f
 Xdut      vinp_i vinn_i vinp_q vinn_q voutp_i voutn_i voutp_q voutn_q
 +         clk pd ibias vdd vss crosh_iq
 
-* the single channel's sine bench runs at 1e-6 for the same reason
+* 1e-5 rather than the single channel's 1e-6 keeps the run near 4 minutes. At tt
+* it read 72.615 dB against 72.618 dB at 1e-6 (340 s).
 .option reltol=1e-5
 .control
 set wr_singlescale
