@@ -63,9 +63,10 @@ def build(core, units):
     hold_y.append(hold_y[0] + hold_h + 5.0)
     top = hold_y[1] + hold_h / 2 + 3.0
 
-    # R_S and R_T on the axis between the sources, tops aligned
-    sink_x = shunt_w / 2 + 1.0 + sink_w / 2
-    source_x = sink_x + sink_w / 2 + 1.0
+    # R_S on the axis, then the source lines, then R_T, tops aligned. The source
+    # lines run next to R_S because further out they would cross the C_BW plates.
+    source_x = shunt_w / 2 + 1.0
+    sink_x = source_x + 1.0 + sink_w / 2
     shunt = heads(core.place("shunt", 0, band_top - shunt_h / 2))
     if len(shunt) % 2:
         sys.exit("crosh_core: R_S needs an even number of strips")

@@ -31,11 +31,16 @@ xm2a  voutp  holdn  sn    vss  sky130_fd_pr__nfet_01v8_lvt  w=14 l=1 ad=4.06 as=
 xm2b  voutp  holdn  sn    vss  sky130_fd_pr__nfet_01v8_lvt  w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * 50 kohm, gm*R near 7 at tt and above 5.5 at ss_hot with low resistors.
-* Four equal strips at the kit's 0.69 um width, in series.
-xrs_0  sp    rs1   vss  sky130_fd_pr__res_high_po  w=0.69 l=25.42
-xrs_1  rs1   rs2   vss  sky130_fd_pr__res_high_po  w=0.69 l=25.42
-xrs_2  rs2   rs3   vss  sky130_fd_pr__res_high_po  w=0.69 l=25.42
-xrs_3  rs3   sn    vss  sky130_fd_pr__res_high_po  w=0.69 l=25.42
+* Eight 1.41 um strips in series, 292 um2 in all, hold the strip mismatch
+* near 0.12 % a channel, inside the 0.3 % gain-match budget of the I/Q pair.
+xrs_0  sp    rs1   vss  sky130_fd_pr__res_high_po  w=1.41 l=25.93
+xrs_1  rs1   rs2   vss  sky130_fd_pr__res_high_po  w=1.41 l=25.93
+xrs_2  rs2   rs3   vss  sky130_fd_pr__res_high_po  w=1.41 l=25.93
+xrs_3  rs3   rs4   vss  sky130_fd_pr__res_high_po  w=1.41 l=25.93
+xrs_4  rs4   rs5   vss  sky130_fd_pr__res_high_po  w=1.41 l=25.93
+xrs_5  rs5   rs6   vss  sky130_fd_pr__res_high_po  w=1.41 l=25.93
+xrs_6  rs6   rs7   vss  sky130_fd_pr__res_high_po  w=1.41 l=25.93
+xrs_7  rs7   sn    vss  sky130_fd_pr__res_high_po  w=1.41 l=25.93
 
 * ------------------------------------------------------------------------------
 * Tail sinks

@@ -31,10 +31,10 @@ C_H_TARGET      = 2.0e-12
 C_BW_TARGET     = 1.54e-12
 
 # Kit widths of res_high_po only, the widths that its layout generator draws
-R_S_WIDTH       = 0.69      # um
+R_S_WIDTH       = 1.41      # um
 R_L_WIDTH       = 2.85
 R_T_WIDTH       = 2.85
-R_S_SEGMENTS    = 4         # in series, each one straight strip
+R_S_SEGMENTS    = 8         # in series, each one straight strip
 R_L_SEGMENTS    = 10
 C_H_UNITS       = 4         # MIM units per side, within the kit's 30 um generator
 
