@@ -27,6 +27,7 @@ budget:
 
 sim: layout extracted
 	$(SIGNOFF) sim signoff/crosh.toml sine --corner tt
+	$(SIGNOFF) sim signoff/crosh.toml iq_sine --corner tt
 
 # drawn blocks, each from the kit's device generators and its own script
 BLOCKS := crosh_core crosh_bootsw crosh_bias crosh_clkgen

@@ -20,6 +20,16 @@ The gain of each channel is near 2 R_L / R_S, so it follows the matching of the 
 
 ## 3. Fix
 
-R_S must have about twice its area at the same value (wider and longer strips), which brings the sigma near 0.26 %. The row is run again on that core. Its added parasitic on the source nodes must stay small against the settling time constant.
+R_S keeps its 50 kohm and moves to the next kit width, as eight 1.41 by 25.93 um strips in series (292 um2, about four times the old area, because no kit width lies between). Its strips then contribute about 0.12 % a channel. The same bench on that core, with 30 samples at tt and every leaf block extracted (`signoff sim -j 8 signoff/crosh.toml iq_match --corner tt` on the tree of commit a4c5b5f), gave the figures below.
 
-Under mismatch the skew reached -14.4 ps in one sample, beyond the 10 ps budget of the pair, which is set from the nominal run. Its image at 63/128 MHz is near -93 dBc, so it is not the pair's limit.
+| Figure | Result | Limit |
+|---|---|---|
+| Gain mismatch, sigma | 0.169 % | 0.3 % |
+| Gain mismatch, range | -0.379 to +0.569 % | |
+| Crosstalk, worst sample | -117.1 dBc | -70 dBc |
+| Image at 63/128 MHz, range | -104.9 to -50.9 dBc | |
+| Hold-edge skew, range | -15.4 to +11.6 ps (sigma 5.9 ps) | |
+
+The core kept its outline. The wider strips first shorted the sources to the outputs in LVS, which has its own note (core layout, wider R_S).
+
+Under mismatch the skew passes 10 ps in some samples, beyond the pair's budget, which the skew row holds on the nominal run. The switches' own device mismatch sets it. Its image at 63/128 MHz is near -93 dBc, so the gain mismatch sets the pair's image.
