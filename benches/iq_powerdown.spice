@@ -52,18 +52,39 @@ echo "ibias_margin_mv = $&margin"
 let drawn = -1e6 * mean(i(vdd)[1000,3000])
 echo "pd_supply_ua = $&drawn"
 
-* first and fourth held samples after pd falls, against the tenth
+* held samples after pd falls against the tenth, worse channel. The wake-up
+* counts the samples up to the first within 1 mV.
 let output_i = v(voutp_i) - v(voutn_i)
 let output_q = v(voutp_q) - v(voutn_q)
-let first_i = 1e3 * abs(output_i[4000] - output_i[13000])
-let first_q = 1e3 * abs(output_q[4000] - output_q[13000])
+let error = vector(9)
+let k = 0
+while k < 9
+  let index = 4000 + k * 1000
+  let error[k] = 1e3 * max(abs(output_i[index] - output_i[13000]), abs(output_q[index] - output_q[13000]))
+  let k = k + 1
+end
+let wake = 10
+let k = 8
+while k >= 0
+  if error[k] < 1
+    let wake = k + 1
+  else
+    break
+  end
+  let k = k - 1
+end
+let first = error[0]
+let second = error[1]
+let third = error[2]
+let fourth = error[3]
 let fourth_i = 1e3 * abs(output_i[7000] - output_i[13000])
 let fourth_q = 1e3 * abs(output_q[7000] - output_q[13000])
-let worst = max(fourth_i, fourth_q)
-echo "wake_error1_i_mv = $&first_i"
-echo "wake_error1_q_mv = $&first_q"
+echo "wake_error1_mv = $&first"
+echo "wake_error2_mv = $&second"
+echo "wake_error3_mv = $&third"
 echo "wake_error_i_mv = $&fourth_i"
 echo "wake_error_q_mv = $&fourth_q"
-echo "wake_error_mv = $&worst"
+echo "wake_error_mv = $&fourth"
+echo "wake_cycles = $&wake"
 .endc
 .end
