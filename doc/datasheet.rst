@@ -11,7 +11,9 @@ differential input at 1 MS/s into a 150 fF ADC load on each output. Each side
 samples onto a 2 pF MIM hold capacitor through a bootstrapped NMOS switch. An
 open-loop source-degenerated nfet_01v8_lvt pair buffers the held value, and
 its linearity comes from the local gm*R loop of the pair and R_S, so the cell
-has no feedback amplifier. The cell draws 52.7 uW at tt (section 4).
+has no feedback amplifier. The cell draws 52.7 uW at tt (section 4). The
+pair crosh_iq holds the receiver's I and Q channels on one bias block and one
+clock generator, and draws 103.3 uW (section 8).
 
 The block diagram is given below.
 
@@ -45,7 +47,7 @@ The top cell crosh_th contains four blocks, which are listed below.
        the plate at the hold edge.
    * - crosh_core
      - Hold capacitors (2 pF a side), nfet_01v8_lvt pair (28/1 um a side),
-       R_S 50 kohm, tails of fourteen nfet_01v8 units over R_T 5 kohm a side,
+       R_S 50 kohm (eight 1.41 um strips), tails of fourteen nfet_01v8 units over R_T 5 kohm a side,
        loads R_L 28.6 kohm, C_BW 1.54 pF differential.
    * - crosh_bias
      - Diode unit over R_D = 14 R_T at 1 uA, power-down switch between the
@@ -162,7 +164,7 @@ ss_hot and ff.
 ==============
 
 The transistor figures of this section were simulated in ngspice by
-``bash .ci/run`` on a clean clone of commit 81c33e0 with an empty HOME, which
+``bash .ci/run`` on a clean clone of commit 7c0ad67 with an empty HOME, which
 ran ``signoff run`` on signoff/crosh.toml and on the four drawn blocks' own
 configurations. In that run every leaf block (crosh_clkgen, crosh_bootsw,
 crosh_core and crosh_bias) is simulated as extracted from its layout
@@ -196,12 +198,12 @@ A dash marks a row that is not held at tt.
      - 0.4 Vpp differential at 492.2 kHz (63/128 MHz), 128 held samples read
        400 ns after each hold edge, four corners
      - ≥ 48 dB
-     - 66.5 dB
+     - 66.2 dB
      - 72.5 dB
-     - 95.5 dB
+     - 98.9 dB
      - ff
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - SFDR at the typical corner (sfdr_typical)
      - As sfdr, tt only
      - ≥ 48 dB
@@ -210,27 +212,27 @@ A dash marks a row that is not held at tt.
      - 72.5 dB
      - tt
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Settling error (settling)
      - 0.4 V differential step at the start of track, read 400 ns after the
        hold edge against the cycle two later, four corners
      - ≤ 1 mV
-     - 0.0061 mV
+     - 0.0063 mV
      - 0.041 mV
-     - 0.349 mV
+     - 0.346 mV
      - ss_hot
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Input-referred noise (noise)
      - Differential, output .noise from 1 kHz to 100 MHz over the DC gain,
        plus 2kT/C (estimate), four corners
      - ≤ 200 uV
-     - 124.9 uV
-     - 147.8 uV
-     - 152.0 uV
+     - 125.6 uV
+     - 147.9 uV
+     - 152.9 uV
      - ss_hot
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Hold droop (droop)
      - Differential, over 1 us of hold with the input swung to the opposite
        full scale, ff at 85 C only
@@ -240,17 +242,17 @@ A dash marks a row that is not held at tt.
      - 0.0070 mV
      - ff, 85 C
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Offset (offset)
      - Input-referred, untrimmed, sigma of 30 fixed-seed mismatch samples,
        tt only
      - ≤ 4 mV
-     - 1.75 mV
-     - 1.75 mV
-     - 1.75 mV
+     - 2.33 mV
+     - 2.33 mV
+     - 2.33 mV
      - tt
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Power (power)
      - 1 MS/s, full-scale sine near Nyquist, vdd and the ibias pin, tt only
      - ≤ 60 uW
@@ -259,7 +261,7 @@ A dash marks a row that is not held at tt.
      - 52.7 uW
      - tt
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Model against transistors on SFDR (model_agreement)
      - Magnitude of the model's SFDR less the transistor SFDR of the sine
        bench at the same corner, tt only
@@ -269,16 +271,16 @@ A dash marks a row that is not held at tt.
      - 0.07 dB
      - tt
      - model, and transistors with all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - SFDR stretch goal (sfdr_stretch)
      - As sfdr, four corners
      - ≥ 56 dB
-     - 66.5 dB
+     - 66.2 dB
      - 72.5 dB
-     - 95.5 dB
+     - 98.9 dB
      - ff
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - SNDR of the model with noise (sndr_model, stretch)
      - Error model with kT/C and buffer noise, 4096 points, full scale near
        Nyquist, tt only
@@ -288,11 +290,11 @@ A dash marks a row that is not held at tt.
      - 59.4 dB
      - tt
      - model
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
 
 Every row of the specification is met, both stretch goals included. The worst
 spur is the third harmonic (bin 61) at every corner. At ss_hot SFDR reads
-95.5 dB because the switch's and the buffer's third-order terms nearly cancel
+98.9 dB because the switch's and the buffer's third-order terms nearly cancel
 there.
 
 4.2 Project rows
@@ -325,7 +327,7 @@ tt, ss_hot and ff.
      - 2.169 ns
      - ff
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Larger non-overlap gap (clock_gap_ceiling)
      - Larger of the two gaps, same load
      - ≤ 3 ns
@@ -334,7 +336,7 @@ tt, ss_hot and ff.
      - 2.172 ns
      - ss_hot
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Switch on-resistance (switch_ron)
      - Input 0.8 V to 1.0 V through 500 ohm, ±25 uA probe in track
      - ≤ 300 ohm
@@ -343,7 +345,7 @@ tt, ss_hot and ff.
      - 248.3 ohm
      - ss_hot
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Switch stress margin (switch_stress)
      - vdd + 0.1 V less the largest voltage across any terminal pair of any
        switch device, input up to twice full scale (0.7 V to 1.1 V)
@@ -353,7 +355,7 @@ tt, ss_hot and ff.
      - 51.8 mV
      - ss_cold
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Gate lead at the hold edge (switch_gate_lead)
      - Gate below vin + V_T when the bottom plate has moved 10 mV, 1.1 V input
      - ≥ 0 mV
@@ -362,7 +364,7 @@ tt, ss_hot and ff.
      - -716.2 mV
      - ff (unmet)
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Differential pedestal (switch_pedestal)
      - 1.0 V against 0.8 V through 500 ohm, read 400 ns after the hold edge,
        magnitude
@@ -372,7 +374,7 @@ tt, ss_hot and ff.
      - 0.685 mV
      - ff
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - ibias pin margin in power-down (powerdown_ibias)
      - Pin inside vss - 0.1 V and vdd + 0.1 V with pd high and 1 uA into ibias
      - ≥ 0 mV
@@ -381,27 +383,27 @@ tt, ss_hot and ff.
      - 857.8 mV
      - ss_hot
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Wake-up error (powerdown_wake)
      - Fourth held sample after pd falls against the tenth, +0.1 V
        differential input
      - ≤ 1 mV
-     - 3.4e-8 mV
-     - 1.9e-5 mV
-     - 2.8e-5 mV
-     - ss_cold
+     - 1.1e-5 mV
+     - 1.1e-5 mV
+     - 5.7e-5 mV
+     - ff
      - all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Core third harmonic (core_hd3)
      - 0.4 Vpp differential at 488.3 kHz on the hold nodes through a balun
        and 500 ohm, 150 fF load
      - ≤ -56 dBc
-     - -81.8 dBc
+     - -82.3 dBc
      - -73.0 dBc
-     - -67.2 dBc
+     - -67.0 dBc
      - ff
      - extracted core
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Model SFDR (model_sfdr)
      - The error model's own SFDR, 4096 points, full scale near Nyquist, tt
        only
@@ -411,17 +413,17 @@ tt, ss_hot and ff.
      - 72.6 dB
      - tt
      - model
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Model spur error (model_spur_error)
      - Largest spur of the model less that of the transistors, both relative
        to the fundamental, four corners
      - ≤ -70 dBc
-     - -120.6 dBc
+     - -120.3 dBc
      - -114.5 dBc
      - -85.9 dBc
      - ss_cold
      - model, and transistors with all four leaf blocks extracted
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Drawn switch on-resistance (bootsw_ron)
      - The switch alone, trk and hld from bench sources with 200 ps edges
        through 100 ohm, input 0.8 V to 1.0 V through 500 ohm, four hold
@@ -432,7 +434,7 @@ tt, ss_hot and ff.
      - 245.5 ohm
      - ss_hot
      - extracted switch (Magic alone)
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Tail current error (bias_tail_error)
      - The bias block alone, 1 uA into ibias, one core's 28 tail units over
        R_T as load, tt, ss_hot and ff
@@ -442,7 +444,7 @@ tt, ss_hot and ff.
      - 1.98 %
      - ff
      - extracted bias block
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Drawn clock gap (clkgen_gap)
      - The clock generator alone, clk through 100 ohm, two switch netlists on
        their hold capacitors as load, tt, ss_hot and ff
@@ -452,7 +454,7 @@ tt, ss_hot and ff.
      - 2.134 ns
      - ff
      - extracted clock generator, switches schematic
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
    * - Area of the four drawn blocks
      - Sum of each configuration's CELL.area_um2 (section 7)
      - none
@@ -461,14 +463,15 @@ tt, ss_hot and ff.
      - –
      - –
      - layout
-     - CI run of commit 81c33e0
+     - CI run of commit 7c0ad67
 
 Every project row is met except the gate lead, which is unmet at every corner
 and stands as out of reach after three designs. Its records are the three
 gate-lead attempts among the design failure notes. The differential pedestal
-that the row guards stays under 0.7 mV at every corner. The three planted
+that the row guards stays under 0.7 mV at every corner. The planted
 faults of signoff/crosh.toml (pd_switch_in_ibias, rs_quarter_length and
-bias_diode_wide, each with the layout rebuilt from its patch) and the layout
+bias_diode_wide, each with the layout rebuilt from its patch, and the pair's
+iq_q_far_clock of section 8) and the layout
 faults pair_drain_crossed (signoff/crosh_core.toml) and
 bootsw_deep_well_missing (signoff/crosh_bootsw.toml) were caught in the same
 run. The drawn blocks' own rows are held at tt, ss_hot and ff.
@@ -490,15 +493,15 @@ below, from the same run.
      - Bench
      - Source
    * - Differential DC gain
-     - 0.867
+     - 0.873
      - 0.883
-     - 0.912
+     - 0.906
      - noise
      - all four leaf blocks extracted
    * - Buffer noise, input-referred
-     - 113.9 uV
-     - 134.5 uV
-     - 138.2 uV
+     - 114.7 uV
+     - 134.6 uV
+     - 139.1 uV
      - noise
      - all four leaf blocks extracted
    * - 2kT/C noise
@@ -560,46 +563,46 @@ given below.
      - ff
      - Unit
    * - Model SFDR
-     - 72.60
-     - 100.04
-     - 69.70
-     - 66.45
+     - 72.61
+     - 99.81
+     - 69.33
+     - 66.20
      - dB
    * - Model SNDR
      - 59.41
-     - 59.39
-     - 60.56
-     - 59.25
+     - 59.34
+     - 60.47
+     - 59.24
      - dB
    * - Transistor SFDR, sine bench deck
-     - 72.53
-     - 95.53
-     - 71.15
-     - 66.46
+     - 72.54
+     - 98.92
+     - 70.73
+     - 66.22
      - dB
    * - Difference in magnitude
      - 0.07
-     - 4.51
-     - 1.45
+     - 0.90
+     - 1.40
      - 0.02
      - dB
    * - Largest spurs, model less transistors
      - -114.5
-     - -103.4
+     - -119.1
      - -85.9
-     - -120.6
+     - -120.3
      - dBc
    * - Switch third harmonic at full scale
-     - -116.4
-     - -129.2
+     - -116.5
+     - -129.0
      - -109.7
-     - -116.2
+     - -116.3
      - dBc
    * - Buffer third harmonic at full scale
-     - -72.61
-     - -135.3
-     - -69.54
-     - -66.42
+     - -72.62
+     - -99.80
+     - -69.18
+     - -66.18
      - dBc
    * - Output time constant
      - 98.0
@@ -620,18 +623,18 @@ given below.
      - 57.2
      - uV
    * - Buffer noise, input-referred
-     - 134.5
-     - 138.2
-     - 113.9
-     - 126.3
+     - 134.6
+     - 139.1
+     - 114.7
+     - 125.4
      - uV
 
-The figures come from the model bench in the CI run of commit 81c33e0, with
+The figures come from the model bench in the CI run of commit 7c0ad67, with
 every leaf block extracted. At tt, ss_cold and ff the buffer sets the SFDR, and
 the switch's held value is linear to -110 dBc or better. At ss_hot the
 third-order terms of the switch and the buffer nearly cancel, and the model
-and the transistors read 100.0 and 95.5 dB, whose largest spurs differ by
--103 dBc of the fundamental. The agreement row (model_agreement) is held at tt
+and the transistors read 99.8 and 98.9 dB, whose largest spurs differ by
+-119 dBc of the fundamental. The agreement row (model_agreement) is held at tt
 alone, as the specification asks.
 
 A slip in the bias moves the model and the transistors together, so the
@@ -641,7 +644,7 @@ about a third. The fault is built with ``make layout``, so the drawn bias
 block is rebuilt from the patched netlist and extracted. With it the model
 bench at tt read a model SFDR of 43.2 dB against 43.3 dB on the transistors,
 so the model_sfdr row fails while model_agreement still passes. That run is
-the faults check of the CI run of commit 81c33e0.
+the faults check of the CI run of commit 7c0ad67.
 
 4.5 Crossings and 300-sample offset
 -----------------------------------
@@ -695,10 +698,9 @@ full record is the CROSH crossings record.
      - ff_high_1v98_cold
 
 The offset bench was run outside CI with 300 fixed-seed mismatch samples at tt
-(``make offset300``) on the tree of commit a6159b7, with the core extracted
-from its layout and the other blocks from their schematics. It was not rerun
-with every block extracted. It gave a mean of -0.340 mV and a sigma of 2.142 mV against
-the specification's 4 mV. The record is the CROSH offset record, 300 samples.
+(``make offset300``) on the tree of commit 7c0ad67, with every leaf block
+extracted. It gave a mean of -0.001 mV and a sigma of 2.265 mV against the
+specification's 4 mV. The record is the CROSH offset record, 300 samples.
 
 5. Curves
 =========
@@ -707,7 +709,7 @@ the specification's 4 mV. The record is the CROSH offset record, 300 samples.
 
    Held output spectrum at tt, 128 points at 1 MS/s (doc/sine_spectrum_tt.png).
    All four leaf blocks extracted. Drawn by crosh/plots.py from the held
-   record at tt of the CI run of commit 81c33e0.
+   record at tt of the CI run of commit 7c0ad67.
 
 .. figure:: step_response_tt.png
 
@@ -741,7 +743,7 @@ the specification's 4 mV. The record is the CROSH offset record, 300 samples.
    Drawn crosh_core with each device outlined in the colour of its group
    (doc/crosh_core_layout.png). The plots of the other three blocks are in
    section 7. Every layout plot is drawn by ``make plots`` through
-   layout/plot_layout.py from the layouts that the CI run of commit 81c33e0
+   layout/plot_layout.py from the layouts that the CI run of commit 7c0ad67
    checked.
 
 6. Power-down and wake-up
@@ -758,9 +760,8 @@ tails return to their bias and the clock restarts with the next track phase.
 The power-down bench holds pd high for 3 us with the clock running, 1 uA into
 ibias and a +0.1 V differential input, and lowers pd 50 ns before a track
 phase. The first sample after pd falls is held 550 ns later and read 400 ns
-after its hold edge. Its figures are
-given below, with the whole circuit (all four leaf blocks extracted) in the CI
-run of commit 81c33e0.
+after its hold edge. Its figures are given below, with the whole circuit (all
+four leaf blocks extracted) in the CI run of commit 7c0ad67.
 
 .. list-table::
    :header-rows: 1
@@ -788,23 +789,23 @@ run of commit 81c33e0.
      - 0.042 uA
    * - Error of the first held sample
      - 0.64 mV
-     - 1.74 mV
-     - 1.92 mV
-     - 0.12 mV
+     - 1.72 mV
+     - 1.90 mV
+     - 0.13 mV
    * - Error of the second held sample
-     - 7.7e-5 mV
+     - 7.0e-5 mV
      - 1.4e-3 mV
-     - 3.4e-3 mV
-     - 5.4e-5 mV
+     - 3.3e-3 mV
+     - 9.4e-6 mV
    * - Error of the fourth held sample (limit ≤ 1 mV)
-     - 1.9e-5 mV
-     - 6.1e-6 mV
-     - 2.8e-5 mV
-     - 3.4e-8 mV
+     - 1.1e-5 mV
+     - 5.0e-5 mV
+     - 2.5e-5 mV
+     - 5.7e-5 mV
 
 The supply current excludes the 1 uA into ibias. The first sample after
-wake-up is off by up to 1.92 mV, more than the 1 mV that the row allows for the
-fourth, and the second is within 3.4 uV.
+wake-up is off by up to 1.90 mV, more than the 1 mV that the row allows for the
+fourth, and the second is within 3.3 uV.
 
 7. Area and layout
 ==================
@@ -816,7 +817,7 @@ script, and the layer table, via stacks, schematic reader and generator call
 are shared in layout/drawing.py. Each block has a substrate tie ring and its
 ports labelled on metal, and each is signed off alone by its own configuration
 at tt, ss_hot and ff. The top cell crosh_th is not drawn. The blocks' areas in
-the CI run of commit 81c33e0 are given below.
+the CI run of commit 7c0ad67 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -830,7 +831,7 @@ the CI run of commit 81c33e0 are given below.
    * - crosh_core
      - 82.5 by 156.3 um
      - 12,901 um2
-     - 569.7 fF
+     - 574.4 fF
      - SIGNOFF PASS
    * - crosh_bootsw
      - 35.9 by 32.5 um
@@ -860,7 +861,8 @@ CELL.wiring_fF.
 
 In crosh_core matching is by common centroid. The pair halves are placed
 A B B A between dummies, the 28 tail units in two rows interleaved by side
-with a dummy at each end, and R_S and R_T on the axis between the sources. The
+with a dummy at each end, and R_S on the axis between the sources, with the
+source lines beside it and R_T beyond them. The
 twenty R_L strips are interleaved between dummy strips, and the eight C_H units
 are placed A B B A over B A A B. C_BW is split into two crossed halves so that
 both outputs carry the same bottom-plate parasitic.
@@ -904,7 +906,379 @@ switch.
 
    Drawn crosh_clkgen (doc/crosh_clkgen_layout.png).
 
-8. What was not verified
+8. I/Q pair
+===========
+
+crosh_iq holds the I and the Q channel of the receiver's two baseband ADCs.
+It contains one crosh_clkgen, one crosh_bias, four crosh_bootsw and two
+crosh_core. The one clock generator drives all four switches, so both channels
+sample at the same instant, and the one bias block sets the 56 tail units of
+both cores from a single 1 uA bench current. Both channels share pd. crosh_th
+stays the single channel, and every row of section 4 is held on it.
+
+8.1 Floorplan
+-------------
+
+The pair is not drawn. Its netlist (spice/crosh_iq.spice) takes the lengths of
+its clock routes from the floorplan sketched below, in um. The Q channel is the
+I channel mirrored about the axis between them. The clock generator and the
+bias block sit on that axis, and each core's nbias pin faces them. Each
+channel's two switches stack beside its core, the n switch nearer the axis.
+
+::
+
+           x  0  4        40  44                   126.5
+   y +191                     +---------------------+
+     +164    |  +---------+   |                     |
+             |  |  sw_p I |   |                     |
+     +131    |  +---------+   |    crosh_core I     |--> voutp_i, voutn_i
+     +128    |  +---------+   |                     |
+             |  |  sw_n I |   |                     |
+      +96    |  +---------+   |                     |
+      +35    |                +------- nbias -------+
+             |  +--------+  +-------------------+
+        0    +--| clkgen |  |    crosh_bias     |        axis
+             |  +--------+  +-------------------+
+      -35    |                +------- nbias -------+
+      -96    |  +---------+   |                     |
+             |  |  sw_n Q |   |                     |
+     -128    |  +---------+   |                     |
+     -131    |  +---------+   |    crosh_core Q     |--> voutp_q, voutn_q
+             |  |  sw_p Q |   |                     |
+     -164    |  +---------+   |                     |
+     -191    ^                +---------------------+
+             trk and hld trunk
+
+trk and hld leave the clock generator on its left and run up and down a trunk
+beside the switches on metal 2 at 0.14 um,
+modelled as the kit's metal 2 resistor with 0.15 fF/um to vss in one pi
+section a segment. The clock generator's output pins sit 2.0 um (trk) and
+1.2 um (hld) below the axis, so the I routes are a few um longer than the Q
+routes. The lengths are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Segment
+     - trk
+     - hld
+     - Capacitance
+   * - Clock generator to the I channel's n switch
+     - 109 um
+     - 108 um
+     - 16.4 and 16.2 fF
+   * - Clock generator to the Q channel's n switch
+     - 105 um
+     - 106 um
+     - 15.8 and 15.9 fF
+   * - n switch to p switch, each channel
+     - 35 um
+     - 35 um
+     - 5.3 fF
+
+The hold and output wires are estimated as in crosh_th (8 fF each), and nbias
+carries 19 fF for its 125 um to both cores.
+
+8.2 Pins
+--------
+
+The ports of crosh_iq are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Pin
+     - Direction
+     - Function
+   * - vinp_i, vinn_i, vinp_q, vinn_q
+     - input
+     - As vinp and vinn of crosh_th, one pair a channel
+   * - voutp_i, voutn_i, voutp_q, voutn_q
+     - output
+     - As voutp and voutn of crosh_th, 150 fF ADC load each
+   * - clk, pd, ibias
+     - input
+     - As crosh_th, one of each for the pair
+   * - vdd, vss
+     - supply
+     - As crosh_th
+
+8.3 Pair rows
+-------------
+
+The pair's rows of signoff/crosh.toml are given below. Every figure is from
+ngspice with the pair's four leaf cells extracted, as in section 4, in the CI
+run of commit 7c0ad67. Min and max are taken over the corners where the row
+is held, and typ is the figure at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 22 8 8 8 8 8 13 12
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Worst corner
+     - Source
+     - Run
+   * - SFDR of the worse channel (iq_sfdr)
+     - Both channels 0.4 Vpp differential at 492.2 kHz (63/128 MHz), I 90
+       degrees ahead of Q, 128 held samples a channel, four corners
+     - ≥ 48 dB
+     - 66.2 dB
+     - 72.6 dB
+     - 99.7 dB
+     - ff
+     - all leaf blocks extracted
+     - CI run of commit 7c0ad67
+   * - I/Q hold-edge skew (iq_skew)
+     - Mean of the p and n switch gates of Q less that of I, each falling
+       through vdd, magnitude, four corners
+     - ≤ 10 ps
+     - 0.090 ps
+     - 0.173 ps
+     - 0.315 ps
+     - ss_hot
+     - all leaf blocks extracted
+     - CI run of commit 7c0ad67
+   * - Non-overlap gap at the far switches (iq_clock_gap)
+     - Smaller gap at the p switch of each channel, four switches and the
+       routes as load
+     - ≥ 0.5 ns
+     - 1.044 ns
+     - 1.520 ns
+     - 2.362 ns
+     - ff
+     - all leaf blocks extracted
+     - CI run of commit 7c0ad67
+   * - Larger gap at the far switches (iq_clock_gap_ceiling)
+     - Larger gap, same load
+     - ≤ 3 ns
+     - 1.064 ns
+     - 1.539 ns
+     - 2.393 ns
+     - ss_cold
+     - all leaf blocks extracted
+     - CI run of commit 7c0ad67
+   * - Power of the pair (iq_power)
+     - 1 MS/s, both channels at full scale near Nyquist, vdd and the ibias
+       pin, tt only
+     - ≤ 120 uW
+     - 103.3 uW
+     - 103.3 uW
+     - 103.3 uW
+     - tt
+     - all leaf blocks extracted
+     - CI run of commit 7c0ad67
+   * - Wake-up error of the pair (iq_wake)
+     - Fourth held sample after pd falls against the tenth, worse channel,
+       nbias on both cores' 56 tail units, four corners
+     - ≤ 1 mV
+     - 8.7e-6 mV
+     - 8.7e-6 mV
+     - 1.4e-3 mV
+     - ss_cold
+     - all leaf blocks extracted
+     - CI run of commit 7c0ad67
+   * - I/Q gain mismatch (iq_gain_mismatch)
+     - Q gain over I gain less one, each from held DC levels of +0.1 V and
+       -0.1 V differential, sigma of 30 fixed-seed mismatch samples, tt only
+     - ≤ 0.3 %
+     - 0.169 %
+     - 0.169 %
+     - 0.169 %
+     - tt
+     - all leaf blocks extracted
+     - CI run of commit 7c0ad67
+   * - Crosstalk (iq_crosstalk)
+     - Idle Q channel (inputs at 0.9 V) at the tone of a full-scale I channel
+       at 437.5 kHz (7/16 MHz), 16 held samples, every one of 30 mismatch
+       samples, tt only
+     - ≤ -70 dBc
+     - -142.2 dBc
+     - –
+     - -117.1 dBc
+     - tt
+     - all leaf blocks extracted
+     - CI run of commit 7c0ad67
+
+Every row of the pair is met. The two channels read SFDR within 0.07 dB of
+each other at every corner, and within 1.2 dB of crosh_th's sine bench
+(section 4.1). The pair's sine bench runs at reltol 1e-5 rather than 1e-6,
+because the pair takes twice the devices. At tt it read 72.615 dB at 1e-5
+against 72.618 dB at 1e-6, in 235 s against 340 s, and each corner took 230 to
+276 s in the run above.
+
+The planted fault iq_q_far_clock wires the Q channel's switches to the far end
+of a clock route four times as long as the floorplan's (420 um of trk and
+424 um of hld). In the same run it moved the skew to 29.5, 42.7, 23.2 and
+11.7 ps at tt, ss_hot, ss_cold and ff, so the iq_skew row fails at every
+corner.
+
+8.4 Mismatch and image rejection
+--------------------------------
+
+Without mismatch the two channels differ only in their clock routes, so the
+gain mismatch and the crosstalk are taken from the mismatch bench iq_match at
+tt, where signoff draws 30 fixed-seed samples of the tails, the pair, the
+switches and the resistors of both channels. Each sample also measures its own
+I-to-Q skew, and its image level follows from its own gain ratio g and its own
+phase error phi (2 pi f times the skew at the pair's 492.2 kHz tone) through
+the image rejection ratio
+
+IRR = 10 log10[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)],
+
+which crosh/iq.py computes (g = 1 with phi = 0 is refused, because the image
+is then zero). The spread over the 30 samples is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Least
+     - Greatest
+     - Mean
+     - Sigma
+   * - Gain of I
+     - 0.8783
+     - 0.8823
+     - 0.8803
+     - 0.0012
+   * - Gain mismatch
+     - -0.379 %
+     - +0.569 %
+     - +0.061 %
+     - 0.169 %
+   * - Crosstalk
+     - -142.2 dBc
+     - -117.1 dBc
+     - -128.3 dBc
+     - 5.8 dB
+   * - Hold-edge skew, Q less I
+     - -15.4 ps
+     - +11.6 ps
+     - +0.5 ps
+     - 5.9 ps
+   * - Image level
+     - -104.9 dBc
+     - -50.9 dBc
+     - -68.5 dBc
+     - 12.1 dB
+
+At three sigma of the gain mismatch (g = 1.00508) and the largest skew of the
+skew row (0.315 ps at ss_hot), the IRR is 51.9 dB, so the image sits near
+-52 dBc. The gain mismatch sets it: with g = 1 the same skew alone gives
+126 dB, and three sigma of the mismatch run's skew (17.7 ps) gives 91 dB. The
+gain follows the R_S and R_L strip matching, which is why R_S is eight
+1.41 um strips (292 um2), whose own mismatch is about 0.12 % a channel.
+
+Under mismatch the skew passes 10 ps in some samples, because the switches'
+own device mismatch moves each hold edge. The skew row holds the nominal
+run, where only the routes differ. The image of that skew is near -91 dBc at
+three sigma, well under the gain mismatch's.
+
+8.5 Power and wake-up
+---------------------
+
+The pair draws 56.38 uA from vdd and 1 uA into ibias at tt, 103.3 uW in all.
+Both channels wake together when pd falls. With nbias on 56 tail units the
+first held sample is off by 21 to 36 mV and the second by at most 0.46 mV, so
+the pair is within 1 mV from the second held sample on, at every corner. Its
+figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff
+   * - ibias margin with pd high
+     - 785.3 mV
+     - 778.2 mV
+     - 857.8 mV
+     - 801.7 mV
+   * - Supply current with pd high
+     - 0.021 uA
+     - 0.015 uA
+     - 0.0025 uA
+     - 0.042 uA
+   * - Error of the first held sample, worse channel
+     - 22.5 mV
+     - 24.3 mV
+     - 36.0 mV
+     - 21.4 mV
+   * - Error of the second held sample, worse channel
+     - 0.14 mV
+     - 0.33 mV
+     - 0.46 mV
+     - 0.050 mV
+   * - Error of the fourth held sample (limit ≤ 1 mV)
+     - 8.7e-6 mV
+     - 1.4e-4 mV
+     - 1.4e-3 mV
+     - 2.0e-5 mV
+   * - Held samples until within 1 mV
+     - 2
+     - 2
+     - 2
+     - 2
+
+8.6 Against two single channels
+-------------------------------
+
+Pairing saves the second bias block and clock generator. What it saves and
+costs against two crosh_th, each figure from the CI run of commit 7c0ad67, is
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - crosh_iq
+     - Two crosh_th
+   * - Power at tt
+     - 103.3 uW
+     - 105.3 uW
+   * - Bench currents into ibias
+     - 1 uA
+     - 2 uA
+   * - Leaf cell area
+     - 34,476 um2
+     - 36,140 um2
+   * - Sampling instants
+     - One clock, 0.32 ps apart at most (nominal)
+     - Two clock generators, set by their own mismatch and the clock's routing
+   * - Non-overlap gap, least and greatest
+     - 1.044 and 2.393 ns
+     - 0.938 and 2.172 ns
+   * - First held sample after wake-up
+     - 21 to 36 mV
+     - 0.13 to 1.90 mV
+   * - Coupling between channels
+     - nbias, vdd, vss and the clock, -117 dBc at worst
+     - vdd and vss only
+
+The pair saves 2.0 uW at tt: the second bias diode's 1 uA (1.8 uW) and part
+of the second clock generator's 0.55 uW, because the one clock generator now
+drives four switches and longer routes. The cost is a slower wake-up, because
+the one diode charges twice the tail gates, and longer clock routes, which
+widen the non-overlap gaps at the far switches by up to 0.22 ns. The leaf
+cell area is the sum of the cells' own areas (two cores, four switches, one
+bias block and one clock generator). The floorplan of section 8.1 spans about
+127 by 382 um, because the pair is not drawn and its routing channels are
+estimates.
+
+9. What was not verified
 ========================
 
 The following was not verified, for the reasons given.
@@ -927,13 +1301,23 @@ The following was not verified, for the reasons given.
 * The error model's transfers are static. The switch's tracking during the
   track phase (its on-resistance against the source) and any charge injection
   that depends on the input's slope are not in the model. At ss_hot the
-  model and the transistors read 100.0 and 95.5 dB, because the
+  model and the transistors read 99.8 and 98.9 dB, because the
   third-order terms cancel there.
 * The model draws the buffer's sampled noise white, from the integral of its
   .noise density, so the flicker share (2.1 % of the noise power at tt in the
   noise bench) is not correlated from sample to sample.
-* Mismatch is simulated only by the offset bench, at tt. The drawn blocks'
-  own sign-offs simulate no mismatch.
+* Mismatch is simulated only by the offset bench and the pair's iq_match
+  bench, at tt. The drawn blocks' own sign-offs simulate no mismatch.
+* The pair crosh_iq is not drawn. Its clock routes are the floorplan's
+  lengths as the kit's metal 2 resistor with estimated capacitance, and its
+  other wires are estimates as in crosh_th.
+* The switch's on-resistance and pedestal were not rerun on the pair, where
+  each switch's trk and hld come through up to 144 um of metal 2 (about
+  150 ohm with high resistors). The pair's gap rows repeat the clock
+  generator's rows at the far switches.
+* The pair's skew row holds the nominal run. Under mismatch the skew reached
+  15.4 ps in one of 30 samples (section 8.4).
+* The pair's benches were not run at the crossings.
 * The crossings were run outside CI on the tree of commit 81c33e0, and the
   300-sample offset run on the tree of commit a6159b7, before the switch, the
   bias block and the clock generator were drawn. The sine, droop, offset and

@@ -1,6 +1,6 @@
 # CROSH
 
-CROSH is a fully differential track-and-hold for the I/Q baseband ADCs of a low-power sub-GHz IoT receiver, in SKY130 at 1.8 V. It holds a 0.4 Vpp differential signal at 1 MS/s. In place of an op-amp flip-around hold, each side samples onto a 2 pF MIM capacitor through a bootstrapped NMOS switch, and an open-loop source-degenerated nfet_01v8_lvt pair buffers the held value into the ADC. The pair's linearity comes from its local gm*R loop, so the buffer needs no feedback amplifier, and the whole cell draws about 52 uW.
+CROSH is a fully differential track-and-hold for the I/Q baseband ADCs of a low-power sub-GHz IoT receiver, in SKY130 at 1.8 V. It holds a 0.4 Vpp differential signal at 1 MS/s. In place of an op-amp flip-around hold, each side samples onto a 2 pF MIM capacitor through a bootstrapped NMOS switch, and an open-loop source-degenerated nfet_01v8_lvt pair buffers the held value into the ADC. The pair's linearity comes from its local gm*R loop, so the buffer needs no feedback amplifier, and the whole cell draws about 52 uW. crosh_iq pairs an I and a Q channel on one bias block and one clock generator for the receiver's two ADCs, and draws about 103 uW.
 
 ## 1. Block diagram
 
@@ -15,32 +15,44 @@ CROSH is a fully differential track-and-hold for the I/Q baseband ADCs of a low-
  ibias, pd --[crosh_bias]------> nbias to both tails
 ```
 
-The four leaf cells are hand-written SPICE subcircuits in spice/, one block a file, and spice/crosh_th.spice wires them together with the estimated wire loads between blocks. Every leaf cell is drawn by its own script in layout/ (section 2.3), and every whole-circuit bench simulates all four extracted from their layouts (capacitance only). The top cell is not drawn, so its inter-block wires stay estimates.
+The pair crosh_iq holds two channels on one clock generator and one bias block, as below.
+
+```
+ vinp_i, vinn_i --[2 x crosh_bootsw]--[crosh_core I]--> voutp_i, voutn_i
+                        ^ trk, hld           ^ nbias
+ clk, pd ---[crosh_clkgen]                  [crosh_bias]--- ibias, pd
+                        v trk, hld           v nbias
+ vinp_q, vinn_q --[2 x crosh_bootsw]--[crosh_core Q]--> voutp_q, voutn_q
+```
+
+The four leaf cells are hand-written SPICE subcircuits in spice/, one block a file, and spice/crosh_th.spice wires them together with the estimated wire loads between blocks. spice/crosh_iq.spice wires the pair, with its clock routes as metal 2 RC branches of a floorplan's lengths. Every leaf cell is drawn by its own script in layout/ (section 2.3), and every whole-circuit bench simulates all four extracted from their layouts (capacitance only). The top cell is not drawn, so its inter-block wires stay estimates.
 
 | Cell | Drawn | Contents |
 |---|---|---|
 | crosh_clkgen | yes | Input gating, cross-coupled NOR pair with delay chains, drivers of trk and hld. pd forces hold. |
 | crosh_bootsw | yes | Bootstrapped nfet_01v8 switch (W 5 um), 13 by 13 um MIM boost capacitor (about 340 fF), devices on the boosted net in an isolated p-well tied to the bottom plate. A release NMOS with a kicked gate pulls the gate net onto the plate at the hold edge, before the plate is cleared, so the opening does not depend on vin. The signed-off netlist is Magic's extraction with the kit's p-well junction added. |
-| crosh_core | yes | Hold capacitors (2 pF each, four MIM units a side), nfet_01v8_lvt pair (28/1 um, two halves a side), R_S 50 kohm, tails of fourteen nfet_01v8 units over R_T 5 kohm, loads R_L 28.6 kohm, C_BW 1.54 pF. Every resistor is a chain of res_high_po strips at a kit width. |
+| crosh_core | yes | Hold capacitors (2 pF each, four MIM units a side), nfet_01v8_lvt pair (28/1 um, two halves a side), R_S 50 kohm as eight 1.41 um strips for I/Q gain matching, tails of fourteen nfet_01v8 units over R_T 5 kohm, loads R_L 28.6 kohm, C_BW 1.54 pF. Every resistor is a chain of res_high_po strips at a kit width. |
 | crosh_bias | yes | Diode unit over R_D = 14 R_T at the 1 uA bench current, pd switch between the diode's gate and nbias with a pull-down on nbias. |
+| crosh_th | no | The single channel: one of each leaf cell but two switches. |
+| crosh_iq | no | The I/Q pair: one clock generator, one bias block, four switches and two cores, with the clock routes of its floorplan (datasheet section 8). |
 
 ## 2. Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its minimum, typical and maximum over the corners, its source and its run, and the main curves.
 
-The table below gives the figures of `bash .ci/run` on a clean clone of commit 81c33e0 with an empty HOME (the all-extracted sign-off run). Every transistor figure is from ngspice at the four locked corners, with all four leaf blocks extracted from their layouts (capacitance only, the switch with the kit's p-well junction added). The worst corner is named.
+The table below gives the figures of `bash .ci/run` on a clean clone of commit 7c0ad67 with an empty HOME (the all-extracted sign-off run). Every transistor figure is from ngspice at the four locked corners, with all four leaf blocks extracted from their layouts (capacitance only, the switch with the kit's p-well junction added). The worst corner is named.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
-| SFDR, 0.4 Vpp differential near Nyquist | at least 48 dB | 66.5 dB | ff | met |
+| SFDR, 0.4 Vpp differential near Nyquist | at least 48 dB | 66.2 dB | ff | met |
 | SFDR at the typical corner | at least 48 dB | 72.5 dB | tt | met |
 | Settling error 400 ns after the hold edge | at most 1 mV | 0.35 mV | ss_hot | met |
-| Input-referred noise, .noise plus 2kT/C (estimate) | at most 200 uV | 152.0 uV | ss_hot | met |
+| Input-referred noise, .noise plus 2kT/C (estimate) | at most 200 uV | 152.9 uV | ss_hot | met |
 | Hold droop over 1 us, ff at 85 C | at most 0.5 mV | 0.007 mV | ff, 85 C | met |
-| Offset sigma, 30 fixed-seed samples | at most 4 mV | 1.75 mV | tt | met |
+| Offset sigma, 30 fixed-seed samples | at most 4 mV | 2.33 mV | tt | met |
 | Power at 1 MS/s | at most 60 uW | 52.7 uW | tt | met |
-| Model against transistors on SFDR | at most 3 dB | 0.07 dB (model 72.60, transistors 72.53 dB) | tt | met |
-| SFDR stretch goal | at least 56 dB | 66.5 dB | ff | met (stretch) |
+| Model against transistors on SFDR | at most 3 dB | 0.07 dB (model 72.61, transistors 72.54 dB) | tt | met |
+| SFDR stretch goal | at least 56 dB | 66.2 dB | ff | met (stretch) |
 | SNDR of the error model with noise | at least 52 dB | 59.4 dB | tt | met (stretch) |
 | SFDR of the error model | at least 48 dB | 72.6 dB | tt | met |
 | Largest spur, model less transistors | at most -70 dBc | -85.9 dBc | ss_cold | met |
@@ -51,19 +63,19 @@ The table below gives the figures of `bash .ci/run` on a clean clone of commit 8
 | Differential pedestal at full scale, 500 ohm source | at most 2 mV | 0.69 mV | ff | met |
 | Gate below vin + V_T before the plate moves 10 mV | at least 0 mV | -987 mV | ff | unmet, out of reach after three designs (best -716 mV at ss_cold in this run) |
 | ibias pin margin in power-down | at least 0 mV | 778 mV | ss_hot | met |
-| Fourth held sample after pd falls | at most 1 mV | 0.00003 mV | ss_cold | met |
+| Fourth held sample after pd falls | at most 1 mV | 0.00006 mV | ff | met |
 
-The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SFDR at ss_hot reads 95.5 dB, because the switch's and the buffer's third-order terms nearly cancel there. The sine bench runs at reltol 1e-6. The whole run took 997 s (`make check`), with the crossings running beside it. The output spectrum at tt is shown below (doc/sine_spectrum_tt.png, drawn by crosh/plots.py from the held record of the same run).
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SFDR at ss_hot reads 98.9 dB, because the switch's and the buffer's third-order terms nearly cancel there. The sine bench runs at reltol 1e-6. The whole run took 861 s (`make check`). The output spectrum at tt is shown below (doc/sine_spectrum_tt.png, drawn by crosh/plots.py from the held record of the same run).
 
 ![Held output spectrum at tt](doc/sine_spectrum_tt.png)
 
 ### 2.1 Error model
 
-crosh/model.py is the model bench of signoff/crosh.toml. At the run's corner it simulates the switch's held value at DC levels across twice full scale, the buffer's DC transfer with a balun on the hold nodes, the buffer's .noise density and hold capacitance, and the output time constant, through the same models and netlist as every other bench. It fits each transfer to a polynomial, composes the switch and the buffer with their signs, and reads SFDR and THD of a noiseless 4096-point record with crosh/spectrum.py. SNDR is read from the same record with 2kT/C and buffer noise added from a seeded generator. It then runs the sine bench's deck at the same corner and prints the difference of the two SFDR figures and of the two largest spurs. The model bench runs at every locked corner in CI. In the run above the model read 72.60, 100.04, 69.70 and 66.45 dB at tt, ss_hot, ss_cold and ff, against 72.53, 95.53, 71.15 and 66.46 dB on the transistors. The largest spurs differ by -114.5, -103.4, -85.9 and -120.6 dBc of the fundamental. The buffer sets the SFDR at tt, ss_cold and ff, and the switch's held value is linear to -110 dBc or better. The model's SFDR is held to its own row at tt, because a circuit slip moves the model and the transistors together. The planted fault bias_diode_wide (a bias diode ten times too wide, with the bias layout rebuilt from the patch) drops it to 43.2 dB, against 43.3 dB on the transistors, in the same run. `make curves` draws SFDR and SNDR against level and frequency at tt and ff from the model (doc/model_sfdr_level.png, doc/model_sfdr_frequency.png). The plots in doc/ were drawn by `python3 -m crosh.model curves` from the model.json files of the tt and ff model runs of the run above.
+crosh/model.py is the model bench of signoff/crosh.toml. At the run's corner it simulates the switch's held value at DC levels across twice full scale, the buffer's DC transfer with a balun on the hold nodes, the buffer's .noise density and hold capacitance, and the output time constant, through the same models and netlist as every other bench. It fits each transfer to a polynomial, composes the switch and the buffer with their signs, and reads SFDR and THD of a noiseless 4096-point record with crosh/spectrum.py. SNDR is read from the same record with 2kT/C and buffer noise added from a seeded generator. It then runs the sine bench's deck at the same corner and prints the difference of the two SFDR figures and of the two largest spurs. The model bench runs at every locked corner in CI. In the run above the model read 72.61, 99.81, 69.33 and 66.20 dB at tt, ss_hot, ss_cold and ff, against 72.54, 98.92, 70.73 and 66.22 dB on the transistors. The largest spurs differ by -114.5, -119.1, -85.9 and -120.3 dBc of the fundamental. The buffer sets the SFDR at tt, ss_cold and ff, and the switch's held value is linear to -110 dBc or better. The model's SFDR is held to its own row at tt, because a circuit slip moves the model and the transistors together. The planted fault bias_diode_wide (a bias diode ten times too wide, with the bias layout rebuilt from the patch) drops it to 43.2 dB, against 43.3 dB on the transistors, in the same run. `make curves` draws SFDR and SNDR against level and frequency at tt and ff from the model (doc/model_sfdr_level.png, doc/model_sfdr_frequency.png). The plots in doc/ were drawn by `python3 -m crosh.model curves` from the model.json files of the tt and ff model runs of the run above.
 
 ### 2.2 Crossings and mismatch
 
-Each block's shortest bench was run once outside CI at the sixteen crossings of ss and ff transistors, high and low passives, 1.62 V and 1.98 V, and -40 C and 85 C (`make crossings`, on the tree of commit 81c33e0, every leaf block extracted). Every row but the gate lead was met at every crossing. The switch's on-resistance is at most 262 ohm and the noise row at most 169.2 uV. The figures are recorded in doc/crossings.md. `make switch-record` runs the switch and pedestal benches at the locked corners and the crossings, and its schematic and extracted runs are compared in the switch's substrate-stress failure note. The offset bench with 300 fixed-seed samples at tt (`make offset300`) gave a mean of -0.34 mV and a sigma of 2.14 mV on the tree of commit a6159b7, with the core extracted and the other blocks from their schematics, recorded in doc/offset300.md. It was not rerun with every block extracted.
+Each block's shortest bench was run once outside CI at the sixteen crossings of ss and ff transistors, high and low passives, 1.62 V and 1.98 V, and -40 C and 85 C (`make crossings`, on the tree of commit 81c33e0, every leaf block extracted). Every row but the gate lead was met at every crossing. The switch's on-resistance is at most 262 ohm and the noise row at most 169.2 uV. The figures are recorded in doc/crossings.md. `make switch-record` runs the switch and pedestal benches at the locked corners and the crossings, and its schematic and extracted runs are compared in the switch's substrate-stress failure note. The offset bench with 300 fixed-seed samples at tt (`make offset300`) gave a mean of -0.001 mV and a sigma of 2.27 mV on the tree of commit 7c0ad67, with every leaf block extracted, recorded in doc/offset300.md.
 
 ### 2.3 Drawn blocks
 
@@ -71,7 +83,7 @@ Every leaf block is drawn by its own script in layout/, which reads every size f
 
 | Block | Configuration | Area | Outline | Own row, limit | Figure (tt, ss_hot, ff) | Verdict |
 |---|---|---|---|---|---|---|
-| crosh_core | signoff/crosh_core.toml | 12,901 um2 | 82.5 by 156.3 um | core_hd3, at most -56 dBc | -73.0, -81.8, -67.2 dBc | SIGNOFF PASS |
+| crosh_core | signoff/crosh_core.toml | 12,901 um2 | 82.5 by 156.3 um | core_hd3, at most -56 dBc | -73.0, -82.3, -67.0 dBc | SIGNOFF PASS |
 | crosh_bootsw | signoff/crosh_bootsw.toml | 1,168 um2 | 35.9 by 32.5 um | bootsw_ron, at most 300 ohm | 171, 245, 113 ohm | SIGNOFF PASS |
 | crosh_bias | signoff/crosh_bias.toml | 3,613 um2 | 56.6 by 63.8 um | bias_tail_error, at most 10 % | 1.6, 1.4, 2.0 % | SIGNOFF PASS |
 | crosh_clkgen | signoff/crosh_clkgen.toml | 387 um2 | 34.4 by 11.3 um | clkgen_gap, at least 0.5 ns | 1.36, 2.13, 0.91 ns | SIGNOFF PASS |
@@ -87,13 +99,30 @@ Every block has zero DRC errors in the kit's KLayout deck and in Magic's rules a
 
 ![Drawn clock generator](doc/crosh_clkgen_layout.png)
 
+### 2.4 I/Q pair
+
+The pair's rows in signoff/crosh.toml are given below, from the same CI run, with every leaf block extracted. The pair's clock routes are the kit's metal 2 resistor at the lengths of a floorplan in which the clock generator and the bias block sit between the two channels (datasheet section 8.1). The gain mismatch and the crosstalk come from 30 fixed-seed mismatch samples at tt, and the other rows from the four locked corners.
+
+| Row | Limit | Figure | Worst corner | Status |
+|---|---|---|---|---|
+| SFDR of the worse channel, both in quadrature near Nyquist | at least 48 dB | 66.2 dB | ff | met |
+| I/Q hold-edge skew, magnitude | at most 10 ps | 0.32 ps | ss_hot | met |
+| Non-overlap gap at the far switches | at least 0.5 ns | 1.04 ns | ff | met |
+| Larger non-overlap gap at the far switches | at most 3 ns | 2.39 ns | ss_cold | met |
+| Power of the pair at 1 MS/s | at most 120 uW | 103.3 uW | tt | met |
+| Fourth held sample after pd falls, nbias on both cores | at most 1 mV | 0.0014 mV | ss_cold | met |
+| I/Q gain mismatch, sigma of 30 samples | at most 0.3 % | 0.169 % | tt | met |
+| Idle Q channel at the tone of a full-scale I channel, every sample | at most -70 dBc | -117.1 dBc | tt | met |
+
+The pair's image rejection, IRR = 10 log[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)], is computed by crosh/iq.py. At three sigma of the gain mismatch and the largest skew of the skew row it is 51.9 dB, and the gain mismatch sets it. The planted fault iq_q_far_clock (the Q switches on a clock route four times as long) moves the skew to 11.7 to 42.7 ps and is caught. The single channel's power row stays on crosh_th, because the pair draws about twice the power that the specification holds for one channel.
+
 ## 3. Setup
 
 The project needs ngspice, the SKY130 kit under $PDK_ROOT (sky130A, with libs.tech/combined), Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk, Magic for the kit's device generators, netgen and KLayout for the layout checks, and the sign-off command `signoff`. Two commands cover normal use.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the sine bench at tt and prints SFDR. |
+| `make sim` | Runs the sine bench and the pair's sine bench at tt and prints SFDR. |
 | `make check` | Builds the four layouts and the switch's extracted netlist, runs the tests, the sizing and budget scripts, and `signoff run` on each configuration in signoff/, then prints the run time of each bench. It fails on SIGNOFF FAIL or ERROR. |
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason, which is the state of this release.
@@ -113,17 +142,19 @@ The top cell crosh_th has the following ports.
 | ibias | input | 1 uA into the pin from the bench. The pin stays at the diode's voltage in power-down. |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
+The pair crosh_iq has one input and one output pair a channel (vinp_i, vinn_i, vinp_q, vinn_q, voutp_i, voutn_i, voutp_q, voutn_q), each as on crosh_th, and one clk, pd, ibias, vdd and vss for both channels.
+
 ## 5. Layout of the repository
 
 | Path | Contents |
 |---|---|
-| spice/ | The four leaf cells and the top cell crosh_th |
+| spice/ | The four leaf cells, the single channel crosh_th and the pair crosh_iq |
 | layout/ | One layout script a block, their shared module (drawing.py), the device generator script, the switch's junction script and the layout plot |
-| benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power), block benches (clock, switch, pedestal, powerdown) and the drawn blocks' own benches (core, bootsw_ron, bias_tail, clkgen_gap) |
-| crosh/ | FFT (spectrum.py), error budget (budget.py), error model (model.py), plots (plots.py), corner runner (kit.py), sizing scripts and tables (sizing/) |
+| benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power), block benches (clock, switch, pedestal, powerdown) the pair's benches (iq_sine, iq_skew, iq_match, iq_power, iq_powerdown) and the drawn blocks' own benches (core, bootsw_ron, bias_tail, clkgen_gap) |
+| crosh/ | FFT (spectrum.py), error budget (budget.py), error model (model.py), the pair's image rejection and mismatch figures (iq.py), plots (plots.py), corner runner (kit.py), sizing scripts and tables (sizing/) |
 | signoff/ | The configuration of the whole circuit, one of each drawn block, the copy of the locked limits and the pending list |
 | crossings/ | The configurations of the crossings and of the switch record, run outside CI, and the record's table printer |
-| tests/ | Tests of the FFT, the budget, the model, the plot readers and the switch's junction script, test inputs in tests/cases, planted faults in tests/faults |
+| tests/ | Tests of the FFT, the budget, the model, the image rejection, the plot readers and the switch's junction script, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | Datasheet, design review, crossings and offset records, notes on design failures, plots |
 
 ## 6. Open items
