@@ -652,7 +652,7 @@ the faults check of the CI run of commit 7c0ad67.
 The shortest bench of each block (clock, switch, pedestal, step, noise and
 powerdown) was run once outside CI at the sixteen crossings of ss and ff
 transistors, high and low passives, 1.62 V and 1.98 V, and -40 C and 85 C, on
-the tree of commit 81c33e0 with every leaf block extracted. Every row but the
+the tree of commit 7c0ad67 with every leaf block extracted. Every row but the
 gate lead was met at every crossing. The tightest figures are given below. The
 full record is the CROSH crossings record.
 
@@ -666,7 +666,7 @@ full record is the CROSH crossings record.
      - Crossing
    * - Input-referred noise (estimate)
      - ≤ 200 uV
-     - 169.2 uV
+     - 168.3 uV
      - ff_low_1v62_hot
    * - Settling error
      - ≤ 1 mV
@@ -1318,10 +1318,9 @@ The following was not verified, for the reasons given.
 * The pair's skew row holds the nominal run. Under mismatch the skew reached
   15.4 ps in one of 30 samples (section 8.4).
 * The pair's benches were not run at the crossings.
-* The crossings were run outside CI on the tree of commit 81c33e0, and the
-  300-sample offset run on the tree of commit a6159b7, before the switch, the
-  bias block and the clock generator were drawn. The sine, droop, offset and
-  power benches were not run at the crossings.
+* The crossings and the 300-sample offset run were made outside CI, on the
+  tree of commit 7c0ad67. The sine, droop, offset and power benches were not
+  run at the crossings.
 * Antenna and density rules were not run on the drawn blocks.
 * The clock generator's own row loads it with the switch's schematic, not its
   extraction, because its configuration lists that block alone. The

@@ -75,7 +75,7 @@ crosh/model.py is the model bench of signoff/crosh.toml. At the run's corner it 
 
 ### 2.2 Crossings and mismatch
 
-Each block's shortest bench was run once outside CI at the sixteen crossings of ss and ff transistors, high and low passives, 1.62 V and 1.98 V, and -40 C and 85 C (`make crossings`, on the tree of commit 81c33e0, every leaf block extracted). Every row but the gate lead was met at every crossing. The switch's on-resistance is at most 262 ohm and the noise row at most 169.2 uV. The figures are recorded in doc/crossings.md. `make switch-record` runs the switch and pedestal benches at the locked corners and the crossings, and its schematic and extracted runs are compared in the switch's substrate-stress failure note. The offset bench with 300 fixed-seed samples at tt (`make offset300`) gave a mean of -0.001 mV and a sigma of 2.27 mV on the tree of commit 7c0ad67, with every leaf block extracted, recorded in doc/offset300.md.
+Each block's shortest bench was run once outside CI at the sixteen crossings of ss and ff transistors, high and low passives, 1.62 V and 1.98 V, and -40 C and 85 C (`make crossings`, on the tree of commit 7c0ad67, every leaf block extracted). Every row but the gate lead was met at every crossing. The switch's on-resistance is at most 262 ohm and the noise row at most 168.3 uV. The figures are recorded in doc/crossings.md. `make switch-record` runs the switch and pedestal benches at the locked corners and the crossings, and its schematic and extracted runs are compared in the switch's substrate-stress failure note. The offset bench with 300 fixed-seed samples at tt (`make offset300`) gave a mean of -0.001 mV and a sigma of 2.27 mV on the tree of commit 7c0ad67, with every leaf block extracted, recorded in doc/offset300.md.
 
 ### 2.3 Drawn blocks
 
