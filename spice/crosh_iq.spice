@@ -2,13 +2,13 @@
 * crosh_iq.spice   I and Q track-and-hold on one bias and clock
 * ------------------------------------------------------------------------------
 
-* Floorplan (doc/datasheet.rst, the pair's section), in um. The Q channel is
-* the I channel mirrored about the axis between them. The clock generator and
-* the bias block sit on that axis, each core's nbias pin faces them, and each
-* channel's two switches stack beside its core with the n switch nearer the
-* axis. trk and hld run on metal 2 at 0.14 um, the kit's metal 2 resistor, up a
-* trunk beside the switches. The clock generator's pins sit below the axis, so
-* the I routes are the longer ones.
+* Floorplan (CROSH track-and-hold datasheet, section 8.1), in um. The Q
+* channel is the I channel mirrored about the axis between them. The clock
+* generator and the bias block sit on that axis, each core's nbias pin faces
+* them, and each channel's two switches stack beside its core with the n switch
+* nearer the axis. trk and hld run up a trunk beside the switches on metal 2 at
+* 0.14 um, as the kit's metal 2 resistor. The clock generator's pins sit below
+* the axis, so the I routes are the longer ones.
 
 .subckt crosh_iq vinp_i vinn_i vinp_q vinn_q voutp_i voutn_i voutp_q voutn_q
 + clk pd ibias vdd vss
