@@ -950,9 +950,8 @@ channel's two switches stack beside its core, the n switch nearer the axis.
              trk and hld trunk
 
 trk and hld leave the clock generator on its left and run up and down a trunk
-beside the switches on metal 2 at 0.14 um,
-modelled as the kit's metal 2 resistor with 0.15 fF/um to vss in one pi
-section a segment. The clock generator's output pins sit 2.0 um (trk) and
+beside the switches on metal 2 at 0.14 um. Each segment is modelled as the
+kit's metal 2 resistor with 0.15 fF/um to vss in one pi section. The clock generator's output pins sit 2.0 um (trk) and
 1.2 um (hld) below the axis, so the I routes are a few um longer than the Q
 routes. The lengths are given below.
 
