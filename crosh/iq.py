@@ -3,13 +3,12 @@
 # ------------------------------------------------------------------------------
 import argparse
 import math
-import os
 import pathlib
 import sys
 
 import numpy as np
 
-from crosh.spectrum import RecordError, read_elapsed
+from crosh.spectrum import RecordError, locate, read_elapsed
 
 PAIR_FREQUENCY = 63 / 128 * 1e6   # Hz, the pair's quadrature sine
 RECORD_POINTS = 16
@@ -148,13 +147,6 @@ def read_skew(path):
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
-
-def locate(name):
-    path = pathlib.Path(name)
-    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / path
-    return path
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Gain mismatch, crosstalk and image of one I/Q mismatch run")

@@ -121,6 +121,14 @@ def read_elapsed(path):
     return float(found.group(1))
 
 
+def locate(name):
+    """A relative path is taken in $SIGNOFF_DIR when it is set."""
+    path = pathlib.Path(name)
+    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
+        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / path
+    return path
+
+
 def report(result, suffix=""):
     print(f"sfdr{suffix}_db = {result['sfdr_db']:.3f}")
     print(f"thd{suffix}_db = {result['thd_db']:.3f}")
@@ -141,12 +149,6 @@ def main(argv=None):
     if len(arguments.records) > 1 and len(names) != len(arguments.records):
         print(f"spectrum: {len(arguments.records)} records need as many names", file=sys.stderr)
         return 2
-
-    def locate(name):
-        path = pathlib.Path(name)
-        if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-            path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / path
-        return path
 
     try:
         results = [analyse(read_record(locate(record)), points=arguments.points) for record in arguments.records]
