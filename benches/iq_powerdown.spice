@@ -53,7 +53,7 @@ let drawn = -1e6 * mean(i(vdd)[1000,3000])
 echo "pd_supply_ua = $&drawn"
 
 * held samples after pd falls against the tenth, worse channel. The wake-up
-* counts the samples up to the first within 1 mV.
+* is the first sample from which every later one is within 1 mV.
 let output_i = v(voutp_i) - v(voutn_i)
 let output_q = v(voutp_q) - v(voutn_q)
 let error = vector(9)

@@ -34,9 +34,8 @@ Xdut      vinp_i vinn_i vinp_q vinn_q voutp_i voutn_i voutp_q voutn_q
 
 .option reltol=1e-5
 .control
-save vdd xdut.trk_pi xdut.hld_pi xdut.trk_ni xdut.hld_ni xdut.trk_pq xdut.hld_pq
-+ xdut.trk_nq xdut.hld_nq xdut.xswitch_pi.gate xdut.xswitch_ni.gate
-+ xdut.xswitch_pq.gate xdut.xswitch_nq.gate
+save vdd xdut.trk_pi xdut.hld_pi xdut.trk_pq xdut.hld_pq
++ xdut.xswitch_pi.gate xdut.xswitch_ni.gate xdut.xswitch_pq.gate xdut.xswitch_nq.gate
 tran 10p 3.2u 0 1n
 
 * hold edge of the third cycle, each gate falling through vdd. meas keeps
@@ -72,7 +71,7 @@ meas tran trk_fall_q when v(xdut.trk_pq)=$&half fall=1 td=2.5u
 meas tran hld_rise_q when v(xdut.hld_pq)=$&half rise=1 td=2.5u
 meas tran hld_fall_q when v(xdut.hld_pq)=$&half fall=1 td=2.6u
 meas tran trk_rise_q when v(xdut.trk_pq)=$&half rise=1 td=2.6u
-let gaps = 1e9 * vector(4)
+let gaps = vector(4)
 let gaps[0] = 1e9 * (hld_rise_i - trk_fall_i)
 let gaps[1] = 1e9 * (trk_rise_i - hld_fall_i)
 let gaps[2] = 1e9 * (hld_rise_q - trk_fall_q)

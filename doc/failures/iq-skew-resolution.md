@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-The first skew bench of the pair took each switch gate's falling edge with `meas tran ... when`, as an absolute time, and printed the difference of the I and Q edges. With the Q routes made four times as long (`signoff sim signoff/crosh.toml iq_skew`, tt, ff and ss_cold), it printed 34, 17 and 43.5 ps, and the within-channel delays -13, -10 and -22 ps, every one a multiple of 0.5 ps.
+The first skew bench of the pair took each switch gate's falling edge with `meas tran ... when`, as an absolute time, and printed the difference of the I and Q edges. With the Q routes made four times as long (`signoff sim signoff/crosh.toml iq_skew`, tt, ff and ss_cold, every leaf block extracted), it printed 34, 17 and 43.5 ps, and the within-channel delays -13, -10 and -22 ps, every one a multiple of 0.5 ps.
 
 ## 2. Cause
 
