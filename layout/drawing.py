@@ -23,6 +23,7 @@ LAYER = {
     "met3":  (70, 20), "via3":  (70, 44),
     "met4":  (71, 20), "via4":  (71, 44),
     "met5":  (72, 20),
+    "met2_resistor": (69, 13),
 }
 
 # via cut, then the pads on the metal below and above, wide enough for the
@@ -187,6 +188,81 @@ class Layout:
         self.top.add(gdstk.Label(net, (snap(x), snap(y)), layer=layer, texttype=5))
         self.square(f"met{level}", x, y, 0.3 if level < 3 else 0.5 if level < 5 else 1.6)
         self.top.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)), layer=layer, datatype=16))
+
+
+# ------------------------------------------------------------------------------
+# Macros
+# ------------------------------------------------------------------------------
+
+LEVEL = {layer: level for level, layer in enumerate((67, 68, 69, 70, 71, 72))}
+
+
+class Placed:
+    """A leaf placed in a macro, with its outline and its port labels in the macro's coordinates."""
+
+    def __init__(self, cell, x, y, flip_x, flip_y):
+        self.cell = cell.name
+
+        def point(px, py):
+            return snap(x + (-px if flip_x else px)), snap(y + (-py if flip_y else py))
+
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        (ax, ay), (bx, by) = point(x0, y0), point(x1, y1)
+        self.box = (min(ax, bx), min(ay, by), max(ax, bx), max(ay, by))
+        self.ports = {label.text: (LEVEL[label.layer], *point(*label.origin)) for label in cell.labels}
+
+    def port(self, net):
+        """Metal level and position of a port label."""
+        if net not in self.ports:
+            sys.exit(f"{self.cell} has no port {net}")
+        return self.ports[net]
+
+
+class Macro(Layout):
+    """Top cell that places drawn leaf blocks by reference."""
+
+    def __init__(self, name, folder, leaves):
+        self.library = gdstk.Library(name)
+        self.top = self.library.new_cell(name)
+        self.cells = {}
+        for leaf in leaves:
+            source = gdstk.read_gds(pathlib.Path(folder) / f"{leaf}.gds")
+            for cell in source.cells:
+                self.library.add(cell)
+            self.cells[leaf] = next(cell for cell in source.top_level() if cell.name == leaf)
+
+    def put(self, leaf, x, y, flip_x=False, flip_y=False):
+        """Places a leaf with its origin at (x, y), mirrored in x (left for right) or in y."""
+        reflect = flip_x != flip_y
+        rotation = math.pi if flip_x else 0
+        self.top.add(gdstk.Reference(self.cells[leaf], (snap(x), snap(y)), rotation=rotation,
+                                     x_reflection=reflect))
+        return Placed(self.cells[leaf], snap(x), snap(y), flip_x, flip_y)
+
+    def pin(self, net, level, x0, y0, x1, y1):
+        """Port of the macro: a metal rectangle with its pin shape and text on the same layer."""
+        self.rect(f"met{level}", x0, y0, x1, y1)
+        layer = LAYER[f"met{level}"][0]
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=16))
+        centre_x, centre_y = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+        for texttype in (5, 16):
+            self.top.add(gdstk.Label(net, (centre_x, centre_y), layer=layer, texttype=texttype))
+
+    def resistor(self, x0, y0, x1, y1, width=0.14, pad=0.3):
+        """Straight metal 2 resistor between (x0, y0) and (x1, y1), under the kit's marker, with plain metal 2
+        of pad beyond each end for its terminals. Returns the drawn length."""
+        half = width / 2
+        if x0 == x1:
+            self.rect("met2", x0 - half, min(y0, y1) - pad, x0 + half, max(y0, y1) + pad)
+            self.rect("met2_resistor", x0 - half, min(y0, y1), x0 + half, max(y0, y1))
+        elif y0 == y1:
+            self.rect("met2", min(x0, x1) - pad, y0 - half, max(x0, x1) + pad, y0 + half)
+            self.rect("met2_resistor", min(x0, x1), y0 - half, max(x0, x1), y0 + half)
+        else:
+            sys.exit("a metal 2 resistor is drawn straight")
+        return abs(x1 - x0) + abs(y1 - y0)
 
 
 def mos_pins(shapes):
