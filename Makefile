@@ -29,23 +29,37 @@ sim: layout extracted
 	$(SIGNOFF) sim signoff/crosh.toml sine --corner tt
 	$(SIGNOFF) sim signoff/crosh.toml iq_sine --corner tt
 
-# drawn blocks, each from the kit's device generators and its own script
+# drawn blocks, each from the kit's device generators and its own script, then
+# the two macros, which place the blocks' own cells
 BLOCKS := crosh_core crosh_bootsw crosh_bias crosh_clkgen
+TOPS   := crosh_th crosh_iq
 GDS    := $(BLOCKS:%=build/gds/%.gds)
 
-layout: $(GDS)
+layout: $(GDS) $(TOPS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/drawing.py layout/crosh_devices.tcl spice/%.spice
+$(GDS): build/gds/%.gds: layout/%.py layout/drawing.py layout/crosh_devices.tcl spice/%.spice
 	$(PYTHON) layout/$*.py --build build/layout/$* --gds $@
 
-# the switch as extracted by Magic, with the kit's p-well junction added
-JUNCTIONS := build/extracted/crosh_bootsw_wells.spice
+$(TOPS:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/drawing.py spice/%.spice $(GDS)
+	$(PYTHON) layout/$*.py --gds $@
 
-extracted: $(JUNCTIONS)
+# Magic's extraction of the switch and of each macro, with the kit's p-well
+# junction added at every switch's bottom plate
+extracted: build/extracted/crosh_bootsw_wells.spice $(TOPS:%=build/extracted/%_wells.spice)
 
-$(JUNCTIONS): build/gds/crosh_bootsw.gds layout/junctions.py
+build/extracted/crosh_bootsw_wells.spice: build/gds/crosh_bootsw.gds layout/junctions.py
 	$(SIGNOFF) extract signoff/crosh_bootsw.toml crosh_bootsw
 	$(PYTHON) layout/junctions.py build/extracted/crosh_bootsw.spice build/gds/crosh_bootsw.wells $@
+
+build/extracted/crosh_th_wells.spice: build/gds/crosh_th.gds layout/junctions.py
+	$(SIGNOFF) extract signoff/crosh_th.toml crosh_th
+	$(PYTHON) layout/junctions.py build/extracted/crosh_th.spice build/gds/crosh_bootsw.wells $@ \
+		--bottom xswitch_p_bottom xswitch_n_bottom
+
+build/extracted/crosh_iq_wells.spice: build/gds/crosh_iq.gds layout/junctions.py
+	$(SIGNOFF) extract signoff/crosh_iq.toml crosh_iq
+	$(PYTHON) layout/junctions.py build/extracted/crosh_iq.spice build/gds/crosh_bootsw.wells $@ \
+		--bottom xswitch_pi_bottom xswitch_ni_bottom xswitch_pq_bottom xswitch_nq_bottom
 
 # spectrum, step and noise plots of the last sign-off run at tt, and the drawn blocks
 plots: layout

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# junctions.py   Kit p-well junction added to the extracted switch
+# junctions.py   Kit p-well junction added at each extracted switch
 # ------------------------------------------------------------------------------
 import argparse
 import pathlib
@@ -33,11 +33,27 @@ def read_wells(path):
     return values["p_well_area_um2"], values["p_well_perimeter_um"]
 
 
+def nets_of(lines):
+    """Every net named on a device, capacitor or port line of a flat netlist."""
+    nets = set()
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", "+")) or fields[0].lower() == ".ends":
+            continue
+        if fields[0].lower() == ".subckt":
+            nets.update(fields[2:])
+        else:
+            nets.update(field for field in fields[1:] if "=" not in field)
+    return nets
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Add the kit's p-well junction to the extracted switch")
+    parser = argparse.ArgumentParser(description="Add the kit's p-well junction at each extracted switch")
     parser.add_argument("extracted")
     parser.add_argument("wells")
     parser.add_argument("output")
+    parser.add_argument("--bottom", nargs="+", default=["bottom"], help="bottom-plate net of each switch")
+    parser.add_argument("--supply", default="vdd", help="net of the deep n-well")
     arguments = parser.parse_args(argv)
 
     area, perimeter = read_wells(arguments.wells)
@@ -45,6 +61,9 @@ def main(argv=None):
     ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(ends) != 1:
         sys.exit(f"junctions: {arguments.extracted} needs one subcircuit")
+    missing = sorted(set(arguments.bottom + [arguments.supply]) - nets_of(lines))
+    if missing:
+        sys.exit(f"junctions: {arguments.extracted} has no net {', '.join(missing)}")
 
     # the kit's junction at the corner's parameter, less what Magic already extracted
     kit = TYPICAL_CJ * 1e-12 * (area * AREA_FACTOR + perimeter * SIDEWALL_FACTOR)
@@ -52,8 +71,8 @@ def main(argv=None):
     junction = [
         f"* p-well junction, {area:.1f} um2 and {perimeter:.1f} um, from the kit's typical pw2dn at 1 V reverse "
         f"bias ({1e15 * kit:.1f} fF), less Magic's area capacitance",
-        f"Cwell_junction bottom vdd {added:.4e}",
     ]
+    junction += [f"Cwell_junction_{net} {net} {arguments.supply} {added:.4e}" for net in arguments.bottom]
     lines[ends[0]:ends[0]] = junction
     lines[0] = lines[0] + ", with the kit's p-well junction added by layout/junctions.py"
     pathlib.Path(arguments.output).write_text("\n".join(lines) + "\n")

@@ -48,6 +48,25 @@ def test_missing_wells_fail(tmp_path):
         junctions.main([str(CASES / "extracted.spice"), str(tmp_path / "none.txt"), str(tmp_path / "out")])
 
 
+def test_each_named_bottom_plate(tmp_path):
+    output = tmp_path / "out.spice"
+    junctions.main([str(CASES / "top.spice"), str(CASES / "wells.txt"), str(output),
+                    "--bottom", "xswitch_p_bottom", "xswitch_n_bottom"])
+    added = [line.split() for line in output.read_text().splitlines() if line.startswith("Cwell_junction")]
+    assert [fields[1:3] for fields in added] == [["xswitch_p_bottom", "vdd"], ["xswitch_n_bottom", "vdd"]]
+    assert [float(fields[3]) for fields in added] == pytest.approx([26.98e-15] * 2, rel=1e-3)
+
+
+def test_missing_bottom_plate_fails(tmp_path):
+    # a flat top names each switch's plate after its instance, so the leaf's own
+    # net name is missing there
+    with pytest.raises(SystemExit, match="no net bottom"):
+        junctions.main([str(CASES / "top.spice"), str(CASES / "wells.txt"), str(tmp_path / "out")])
+    with pytest.raises(SystemExit, match="xswitch_q_bottom"):
+        junctions.main([str(CASES / "top.spice"), str(CASES / "wells.txt"), str(tmp_path / "out"),
+                        "--bottom", "xswitch_p_bottom", "xswitch_q_bottom"])
+
+
 def test_netlist_without_subcircuit_fails(tmp_path):
     netlist = tmp_path / "empty.spice"
     netlist.write_text("* nothing\n")
