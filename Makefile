@@ -5,9 +5,10 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 PDK_ROOT ?= /opt/pdk
+MAGIC_RC := sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing budget sim layout extracted plots curves test check crossings switch-record offset300 clean
+.PHONY: all tables sizing budget sim layout extracted views plots curves test check crossings switch-record offset300 clean
 
 all: sizing budget
 
@@ -43,13 +44,18 @@ $(GDS): build/gds/%.gds: layout/%.py layout/drawing.py layout/crosh_devices.tcl 
 $(TOPS:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/drawing.py spice/%.spice $(GDS)
 	$(PYTHON) layout/$*.py --gds $@
 
-# Magic's extraction of the switch and of each macro, with the kit's p-well
-# junction added at every switch's bottom plate
-extracted: build/extracted/crosh_bootsw_wells.spice $(TOPS:%=build/extracted/%_wells.spice)
+# Magic's extraction of each block and each macro, with the kit's p-well
+# junction added at every switch's bottom plate, then the macros' wiring
+LEAF_NETLISTS := $(BLOCKS:%=build/extracted/%.spice)
+LEAVES        := $(foreach block,$(BLOCKS),$(block)=spice/$(block).spice:build/extracted/$(block).spice)
 
-build/extracted/crosh_bootsw_wells.spice: build/gds/crosh_bootsw.gds layout/junctions.py
-	$(SIGNOFF) extract signoff/crosh_bootsw.toml crosh_bootsw
-	$(PYTHON) layout/junctions.py build/extracted/crosh_bootsw.spice build/gds/crosh_bootsw.wells $@
+extracted: build/extracted/crosh_bootsw_wells.spice $(TOPS:%=build/extracted/%.wiring)
+
+$(LEAF_NETLISTS): build/extracted/%.spice: build/gds/%.gds spice/%.spice
+	$(SIGNOFF) extract signoff/$*.toml $*
+
+build/extracted/crosh_bootsw_wells.spice: build/extracted/crosh_bootsw.spice layout/junctions.py
+	$(PYTHON) layout/junctions.py $< build/gds/crosh_bootsw.wells $@
 
 build/extracted/crosh_th_wells.spice: build/gds/crosh_th.gds layout/junctions.py
 	$(SIGNOFF) extract signoff/crosh_th.toml crosh_th
@@ -60,6 +66,20 @@ build/extracted/crosh_iq_wells.spice: build/gds/crosh_iq.gds layout/junctions.py
 	$(SIGNOFF) extract signoff/crosh_iq.toml crosh_iq
 	$(PYTHON) layout/junctions.py build/extracted/crosh_iq.spice build/gds/crosh_bootsw.wells $@ \
 		--bottom xswitch_pi_bottom xswitch_ni_bottom xswitch_pq_bottom xswitch_nq_bottom
+
+build/extracted/%.wiring: build/extracted/%_wells.spice layout/wiring.py $(LEAF_NETLISTS)
+	$(PYTHON) layout/wiring.py build/extracted/$*.spice spice/$*.spice $(LEAVES) > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+# LEF abstracts of the two macros, written by Magic from their GDS
+views: $(TOPS:%=build/lef/%.lef)
+
+build/lef/%.lef: build/gds/%.gds spice/%.spice layout/views.tcl
+	mkdir -p build/lef
+	cd build/lef && CELL=$* GDS=../../$< SCHEMATIC=../../spice/$*.spice \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(MAGIC_RC) ../../layout/views.tcl > $*.log 2>&1 \
+		|| { cat $*.log; exit 1; }
+	@test -s $@ || { echo "views: no $@"; exit 1; }
 
 # spectrum, step and noise plots of the last sign-off run at tt, and the drawn blocks
 plots: layout

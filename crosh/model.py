@@ -157,7 +157,6 @@ def switch_deck(header, netlist):
     reads = switch_levels().size
     return (
         opening("switch held-value transfer", header, netlist)
-        + f".include {kit.ROOT / 'spice' / 'crosh_th.spice'}\n"
         + SUPPLIES
         + "Vclk      clk_src  0       PULSE(0 {vdd} 99.9n 200p 200p 499.8n 1u)\n"
         + "Rclk      clk_src  clk     100\n"
@@ -265,9 +264,14 @@ echo "tau_point $&start $&end $&t_first $&t_third"
 
 
 def sine_deck(header, netlist):
-    """The sine bench itself, through the same header and netlist."""
+    """The sine bench itself, through the same header and netlist, which carries the drawn crosh_th in place
+    of the bench's own include of its schematic."""
     title, _, body = (kit.ROOT / "benches" / "sine.spice").read_text().partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n" + body.replace("$ROOT", str(kit.ROOT))
+    include = ".include $ROOT/spice/crosh_th.spice\n"
+    if include not in body:
+        raise BlockRunError(f"the sine bench no longer reads '{include.strip()}'")
+    body = body.replace(include, "").replace("$ROOT", str(kit.ROOT))
+    return f"{title}\n.include {header}\n.include {netlist}\n" + body
 
 
 # ------------------------------------------------------------------------------

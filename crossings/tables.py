@@ -10,6 +10,8 @@ SWITCH = [("Settling (mV)", "settling", "{:.2f}"), ("Noise (uV)", "noise", "{:.1
           ("Pedestal (mV)", "switch_pedestal", "{:.2f}"), ("Gate lead (mV)", "switch_gate_lead", "{:.0f}")]
 CLOCK = [("Gap (ns)", "clock_gap", "{:.2f}"), ("Larger gap (ns)", "clock_gap_ceiling", "{:.2f}"),
          ("ibias margin (mV)", "powerdown_ibias", "{:.0f}"), ("Wake error (mV)", "powerdown_wake", "{:.1e}")]
+PAIR = [("SFDR (dB)", "iq_sfdr", "{:.1f}"), ("Skew (ps)", "iq_skew", "{:.2f}"), ("Gap (ns)", "iq_clock_gap", "{:.2f}"),
+        ("Larger gap (ns)", "iq_clock_gap_ceiling", "{:.2f}"), ("Wake error (mV)", "iq_wake", "{:.1e}")]
 
 
 def table(values, corners, columns):
@@ -36,6 +38,8 @@ def main(argv=None):
         print(table(values, corners, SWITCH))
         print()
         print(table(values, corners, CLOCK))
+        print()
+        print(table(values, corners, PAIR))
     except KeyError as missing:
         print(f"tables: no value for {missing}", file=sys.stderr)
         return 1

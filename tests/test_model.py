@@ -217,3 +217,14 @@ def test_bench_with_failed_simulation_prints_nothing(tmp_path, monkeypatch, caps
     monkeypatch.setattr(kit, "run", failing)
     assert model.main(["bench"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# decks on the drawn top
+
+def test_decks_take_the_top_from_the_netlist():
+    # crosh_th reaches the model's decks only through the sign-off netlist, which
+    # carries the extracted macro
+    for deck in (model.sine_deck("header.spice", "netlist.spice"), model.switch_deck("header.spice", "netlist.spice")):
+        assert "crosh_th.spice" not in deck
+        assert deck.splitlines()[1:3] == [".include header.spice", ".include netlist.spice"]
+        assert "crosh_th\n" in deck

@@ -1,0 +1,2 @@
+.subckt leaf_a in out clk vss
+.ends leaf_a

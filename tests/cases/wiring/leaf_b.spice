@@ -1,0 +1,2 @@
+.subckt leaf_b hold vss
+.ends leaf_b
