@@ -57,13 +57,16 @@ $(LEAF_NETLISTS): build/extracted/%.spice: build/gds/%.gds spice/%.spice
 build/extracted/crosh_bootsw_wells.spice: build/extracted/crosh_bootsw.spice layout/junctions.py
 	$(PYTHON) layout/junctions.py $< build/gds/crosh_bootsw.wells $@
 
+# A configuration that names an extracted netlist returns it from extract, so
+# the macros' own configurations take theirs from the variable wells, which
+# is emptied here.
 build/extracted/crosh_th_wells.spice: build/gds/crosh_th.gds layout/junctions.py
-	$(SIGNOFF) extract signoff/crosh_th.toml crosh_th
+	$(SIGNOFF) extract signoff/crosh_th.toml crosh_th -D wells=
 	$(PYTHON) layout/junctions.py build/extracted/crosh_th.spice build/gds/crosh_bootsw.wells $@ \
 		--bottom xswitch_p_bottom xswitch_n_bottom
 
 build/extracted/crosh_iq_wells.spice: build/gds/crosh_iq.gds layout/junctions.py
-	$(SIGNOFF) extract signoff/crosh_iq.toml crosh_iq
+	$(SIGNOFF) extract signoff/crosh_iq.toml crosh_iq -D wells=
 	$(PYTHON) layout/junctions.py build/extracted/crosh_iq.spice build/gds/crosh_bootsw.wells $@ \
 		--bottom xswitch_pi_bottom xswitch_ni_bottom xswitch_pq_bottom xswitch_nq_bottom
 
@@ -86,7 +89,7 @@ plots: layout
 	$(PYTHON) -m crosh.plots spectrum build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, leaf blocks extracted"
 	$(PYTHON) -m crosh.plots step build/signoff/crosh/spec/step/tt/step.txt doc/step_response_tt.png --title "tt, leaf blocks extracted"
 	$(PYTHON) -m crosh.plots noise build/signoff/crosh/spec/noise/tt/density.txt doc/noise_density_tt.png --title "tt, leaf blocks extracted"
-	for block in $(BLOCKS); do $(PYTHON) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
+	for block in $(BLOCKS) $(TOPS); do $(PYTHON) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # model curves at tt and at ff, the corner of the lowest transistor SFDR
 MODEL_RUN := build/signoff/crosh.sim.model/spec/model
@@ -102,7 +105,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # sign-off fails the target on SIGNOFF FAIL or ERROR
-check: test sizing budget layout extracted
+check: test sizing budget layout extracted views
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config; status=$$?; \

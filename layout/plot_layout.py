@@ -43,7 +43,7 @@ OUTLINES = ["black", "tab:red", "tab:blue", "tab:green", "tab:purple", "tab:oran
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plot a drawn block")
+    parser = argparse.ArgumentParser(description="Plot a drawn block or macro")
     parser.add_argument("gds")
     parser.add_argument("png")
     arguments = parser.parse_args(argv)
@@ -56,11 +56,11 @@ def main(argv=None):
         for polygon in top.get_polygons(layer=key[0], datatype=key[1]):
             axes.add_patch(plt.Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none", alpha=alpha))
 
-    # each device outlined in the colour of its group
+    # each device, or each leaf of a macro, outlined in the colour of its group
     groups = GROUPS.get(top.name, {})
     outlines = {}
     for reference in top.references:
-        part = reference.cell.name[len(top.name) + 1:]
+        part = reference.cell.name.removeprefix(top.name + "_")
         outlines.setdefault(groups.get(part, part), []).append(reference.bounding_box())
     for (name, boxes), colour in zip(sorted(outlines.items()), OUTLINES):
         for (left, bottom), (right, top_edge) in boxes:
