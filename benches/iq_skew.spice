@@ -34,22 +34,23 @@ Xdut      vinp_i vinn_i vinp_q vinn_q voutp_i voutn_i voutp_q voutn_q
 
 .option reltol=1e-5
 .control
-save vdd xdut.trk_pi xdut.hld_pi xdut.trk_pq xdut.hld_pq
-+ xdut.xswitch_pi.gate xdut.xswitch_ni.gate xdut.xswitch_pq.gate xdut.xswitch_nq.gate
+save vdd xdut.trk_pi xdut.trk_ni xdut.trk_pq xdut.trk_nq xdut.hld_pi xdut.hld_pq
 tran 10p 3.2u 0 1n
 
-* hold edge of the third cycle, each gate falling through vdd. meas keeps
-* seven digits of an absolute time, about 1 ps here, so the delays are taken
-* as trig/targ differences.
-let level = v(vdd)[0]
-meas tran side_p trig v(xdut.xswitch_pi.gate) val=$&level fall=1 td=2.5u
-+ targ v(xdut.xswitch_pq.gate) val=$&level fall=1 td=2.5u
-meas tran side_n trig v(xdut.xswitch_ni.gate) val=$&level fall=1 td=2.5u
-+ targ v(xdut.xswitch_nq.gate) val=$&level fall=1 td=2.5u
-meas tran within_i trig v(xdut.xswitch_pi.gate) val=$&level fall=1 td=2.5u
-+ targ v(xdut.xswitch_ni.gate) val=$&level fall=1 td=2.5u
+* hold edge of the third cycle at the switch taps, which are labelled in the
+* drawn pair. The switch opens on trk's falling edge, which kicks its release
+* device, so each tap is timed as trk falls through vdd/2. meas keeps seven
+* digits of an absolute time, about 1 ps here, so the delays are taken as
+* trig/targ differences.
+let half = v(vdd)[0] / 2
+meas tran side_p trig v(xdut.trk_pi) val=$&half fall=1 td=2.5u
++ targ v(xdut.trk_pq) val=$&half fall=1 td=2.5u
+meas tran side_n trig v(xdut.trk_ni) val=$&half fall=1 td=2.5u
++ targ v(xdut.trk_nq) val=$&half fall=1 td=2.5u
+meas tran within_i trig v(xdut.trk_pi) val=$&half fall=1 td=2.5u
++ targ v(xdut.trk_ni) val=$&half fall=1 td=2.5u
 
-* each channel samples at the mean of its two gates
+* each channel samples at the mean of its two taps
 let signed = 1e12 * (side_p + side_n) / 2
 let skew = abs(signed)
 let skew_p = 1e12 * side_p
@@ -62,7 +63,6 @@ echo "skew_n_ps = $&skew_n"
 echo "within_i_ps = $&within"
 
 * non-overlap gaps at the far switch of each channel
-let half = v(vdd)[0] / 2
 meas tran trk_fall_i when v(xdut.trk_pi)=$&half fall=1 td=2.5u
 meas tran hld_rise_i when v(xdut.hld_pi)=$&half rise=1 td=2.5u
 meas tran hld_fall_i when v(xdut.hld_pi)=$&half fall=1 td=2.6u
