@@ -157,10 +157,22 @@ def main(argv=None):
     if not placed:
         sys.exit(f"wiring: {arguments.schematic} places none of the leaves")
 
-    for (victim, aggressor), capacitance in sorted(figures(top, placed, extractions).items(),
-                                                   key=lambda item: (item[0][0], item[0][1] or "")):
-        name = f"{victim}_wiring_ff" if aggressor is None else f"{victim}_from_{aggressor}_ff"
-        print(f"{name} = {1e15 * capacitance:.4f}")
+    # each victim's wiring, its largest coupling from a clock and from an output,
+    # and the p and n difference of each channel's hold nodes
+    result = figures(top, placed, extractions)
+    victims = sorted({victim for victim, _ in result})
+    for victim in victims:
+        print(f"{victim}_wiring_ff = {1e15 * result[(victim, None)]:.4f}")
+        for kind, pattern in (("clock", CLOCK), ("output", OUTPUT)):
+            couplings = [value for (net, aggressor), value in result.items()
+                         if net == victim and aggressor and pattern.fullmatch(aggressor)]
+            print(f"{victim}_from_{kind}_ff = {1e15 * max(couplings, default=0.0):.4f}")
+    for victim in victims:
+        if victim.startswith("holdp"):
+            partner = victim.replace("holdp", "holdn")
+            if partner in victims:
+                difference = result[(victim, None)] - result[(partner, None)]
+                print(f"{victim.replace('holdp', 'hold')}_difference_ff = {1e15 * abs(difference):.4f}")
     lengths = routes(top)
     for (phase, channel), length in sorted(lengths.items()):
         print(f"{phase}_{channel}_route_um = {length:.2f}")

@@ -24,7 +24,11 @@ def test_known_wiring(capsys):
     figures = run(capsys)
     # 10 fF to vss and 0.14 fF to trk on the top, less the leaves' 2.1 and 5 fF
     assert figures["holdp_wiring_ff"] == pytest.approx(3.04)
-    assert figures["holdp_from_trk_ff"] == pytest.approx(0.04)
+    assert figures["holdp_from_clock_ff"] == pytest.approx(0.04)
+    assert figures["holdp_from_output_ff"] == 0
+    assert figures["holdn_wiring_ff"] == pytest.approx(2.03)
+    assert figures["holdn_from_output_ff"] == pytest.approx(0.03)
+    assert figures["hold_difference_ff"] == pytest.approx(1.01)
     assert figures["trk_i_route_um"] == pytest.approx(135)
     assert figures["trk_q_route_um"] == pytest.approx(133)
     assert figures["trk_route_mismatch_pct"] == pytest.approx(100 * 2 / 135, abs=1e-3)
@@ -41,6 +45,14 @@ def test_route_mismatch_in_both_orders(capsys, tmp_path):
     assert figures["trk_i_route_um"] == pytest.approx(133)
     assert figures["trk_q_route_um"] == pytest.approx(135)
     assert figures["trk_route_mismatch_pct"] == pytest.approx(100 * 2 / 135, abs=1e-3)
+
+
+def test_hold_difference_in_both_orders(capsys, tmp_path):
+    heavier = tmp_path / "heavier.spice"
+    heavier.write_text((CASES / "top_extracted.spice").read_text().replace("C4 holdn vss 2e-15", "C4 holdn vss 5e-15"))
+    figures = run(capsys, top=heavier)
+    assert figures["holdn_wiring_ff"] == pytest.approx(5.03)
+    assert figures["hold_difference_ff"] == pytest.approx(1.99)
 
 
 def test_garbled_value_fails(capsys, tmp_path):

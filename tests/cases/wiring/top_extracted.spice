@@ -7,4 +7,6 @@ R4 trk_nq trk_pq sky130_fd_pr__res_generic_m2 w=0.14 l=35
 C1 holdp vss 1e-14
 C2 holdp trk 1.4e-16
 C3 vin vss 1.5e-15
+C4 holdn vss 2e-15
+C5 holdn voutp 3e-17
 .ends top_x
