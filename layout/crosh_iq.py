@@ -126,12 +126,13 @@ def channel(macro, sign, suffix, core_x, core_y, right, rings):
     # trunk segments: junction to the n switch, then on to the p switch
     lengths = {}
     for net, x in (("trk", TRK_X), ("hld", HLD_X)):
-        start = BAR
+        start, near = BAR, net
         for side in "np":
             tap = abs(switches[side].port(net)[2])
             name = f"r{net}_{suffix}" if side == "n" else f"r{net}_p{suffix}"
-            lengths[name] = macro.resistor(x, sign * start, x, sign * (tap - TAP))
-            start = tap + TAP
+            far = f"{net}_{side}{suffix}"
+            lengths[name] = macro.resistor(x, sign * start, x, sign * (tap - TAP), near, far)
+            start, near = tap + TAP, far
 
     # taps: hld straight in on metal 2, trk over the hld trunk on metal 3
     for side, switch in switches.items():
@@ -289,6 +290,9 @@ def main(argv=None):
     macro = Macro(CELL, pathlib.Path(options.gds).parent, LEAVES)
     right, top, lengths = build(macro, route_lengths(options.schematic))
     macro.write(options.gds)
+    pathlib.Path(options.gds).with_suffix(".resistors").write_text("".join(
+        f"{x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} {first} {second}\n"
+        for (x0, y0, x1, y1), first, second in macro.resistors))
     print(f"{CELL}: outline {right:.2f} by {2 * top:.2f} um, area {right * 2 * top:,.0f} um2")
     for name, length in sorted(lengths.items()):
         print(f"  {name:8s} {length:8.3f} um")

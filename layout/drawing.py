@@ -225,6 +225,7 @@ class Macro(Layout):
         self.library = gdstk.Library(name)
         self.top = self.library.new_cell(name)
         self.cells = {}
+        self.resistors = []
         for leaf in leaves:
             source = gdstk.read_gds(pathlib.Path(folder) / f"{leaf}.gds")
             for cell in source.cells:
@@ -250,18 +251,20 @@ class Macro(Layout):
         for texttype in (5, 16):
             self.top.add(gdstk.Label(net, (centre_x, centre_y), layer=layer, texttype=texttype))
 
-    def resistor(self, x0, y0, x1, y1, width=0.14, pad=0.3):
-        """Straight metal 2 resistor between (x0, y0) and (x1, y1), under the kit's marker, with plain metal 2
-        of pad beyond each end for its terminals. Returns the drawn length."""
+    def resistor(self, x0, y0, x1, y1, first, second, width=0.14, pad=0.3):
+        """Straight metal 2 resistor from net first at (x0, y0) to net second at (x1, y1), under the kit's
+        marker, with plain metal 2 of pad beyond each end for its terminals. Returns the drawn length."""
         half = width / 2
         if x0 == x1:
-            self.rect("met2", x0 - half, min(y0, y1) - pad, x0 + half, max(y0, y1) + pad)
-            self.rect("met2_resistor", x0 - half, min(y0, y1), x0 + half, max(y0, y1))
+            box = (x0 - half, min(y0, y1), x0 + half, max(y0, y1))
+            self.rect("met2", box[0], box[1] - pad, box[2], box[3] + pad)
         elif y0 == y1:
-            self.rect("met2", min(x0, x1) - pad, y0 - half, max(x0, x1) + pad, y0 + half)
-            self.rect("met2_resistor", min(x0, x1), y0 - half, max(x0, x1), y0 + half)
+            box = (min(x0, x1), y0 - half, max(x0, x1), y0 + half)
+            self.rect("met2", box[0] - pad, box[1], box[2] + pad, box[3])
         else:
             sys.exit("a metal 2 resistor is drawn straight")
+        self.rect("met2_resistor", *box)
+        self.resistors.append((tuple(snap(value) for value in box), first, second))
         return abs(x1 - x0) + abs(y1 - y0)
 
 
