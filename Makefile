@@ -65,9 +65,13 @@ build/extracted/crosh_th_wells.spice: build/gds/crosh_th.gds layout/junctions.py
 	$(PYTHON) layout/junctions.py build/extracted/crosh_th.spice build/gds/crosh_bootsw.wells $@ \
 		--bottom xswitch_p_bottom xswitch_n_bottom
 
-build/extracted/crosh_iq_wells.spice: build/gds/crosh_iq.gds layout/junctions.py
+# Magic leaves each trunk resistor's body as a net of its own, tied to neither
+# terminal, so its capacitance is moved onto the resistor's two nets.
+build/extracted/crosh_iq_wells.spice: build/gds/crosh_iq.gds layout/bodies.py layout/junctions.py
 	$(SIGNOFF) extract signoff/crosh_iq.toml crosh_iq -D wells=
-	$(PYTHON) layout/junctions.py build/extracted/crosh_iq.spice build/gds/crosh_bootsw.wells $@ \
+	$(PYTHON) layout/bodies.py build/extracted/crosh_iq.spice build/gds/crosh_iq.resistors \
+		build/extracted/crosh_iq_bodies.spice
+	$(PYTHON) layout/junctions.py build/extracted/crosh_iq_bodies.spice build/gds/crosh_bootsw.wells $@ \
 		--bottom xswitch_pi_bottom xswitch_ni_bottom xswitch_pq_bottom xswitch_nq_bottom
 
 build/extracted/%.wiring: build/extracted/%_wells.spice layout/wiring.py $(LEAF_NETLISTS)
