@@ -75,7 +75,7 @@ build/extracted/crosh_iq_wells.spice: build/gds/crosh_iq.gds layout/bodies.py la
 		--bottom xswitch_pi_bottom xswitch_ni_bottom xswitch_pq_bottom xswitch_nq_bottom
 
 build/extracted/%.wiring: build/extracted/%_wells.spice layout/wiring.py $(LEAF_NETLISTS)
-	$(PYTHON) layout/wiring.py build/extracted/$*.spice spice/$*.spice $(LEAVES) > $@ || { rm -f $@; exit 1; }
+	$(PYTHON) layout/wiring.py $< spice/$*.spice $(LEAVES) > $@ || { rm -f $@; exit 1; }
 	cat $@
 
 # LEF abstracts of the two macros, written by Magic from their GDS

@@ -4,9 +4,7 @@
 import pathlib
 import sys
 
-import gdstk
-
-from drawing import LAYER, Macro, arguments, snap
+from drawing import Macro, arguments, snap
 
 CELL = "crosh_iq"
 LEAVES = ("crosh_clkgen", "crosh_bias", "crosh_bootsw", "crosh_core")
@@ -75,11 +73,6 @@ def strap(macro, x, y, ring_x):
     macro.via(ring_x, y, 4, 5)
 
 
-def text(macro, net, level, x, y):
-    """Net name on metal, not a port."""
-    macro.top.add(gdstk.Label(net, (snap(x), snap(y)), layer=LAYER[f"met{level}"][0], texttype=5))
-
-
 def edge_pin(macro, net, y, x_from, right):
     """Metal 3 signal from a leaf out under the rings to the macro's edge."""
     macro.wire(3, x_from, y, right - INNER if right else INNER, y, width=SIGNAL)
@@ -138,13 +131,13 @@ def channel(macro, sign, suffix, core_x, core_y, right, rings):
     for side, switch in switches.items():
         _, x, y = switch.port("hld")
         macro.wire(2, HLD_X, y, x, y, width=LINE)
-        text(macro, f"hld_{side}{suffix}", 2, (HLD_X + x) / 2, y)
+        macro.text(f"hld_{side}{suffix}", 2, (HLD_X + x) / 2, y)
         _, x, y = switch.port("trk")
         macro.via(TRK_X, y, 2, 3)
         macro.wire(3, TRK_X, y, DROP_X, y, width=LINE)
         macro.via(DROP_X, y, 2, 3)
         macro.wire(2, DROP_X, y, x, y)
-        text(macro, f"trk_{side}{suffix}", 2, (DROP_X + x) / 2, y)
+        macro.text(f"trk_{side}{suffix}", 2, (DROP_X + x) / 2, y)
 
     # inputs leave on the switch's far side and run out to the left edge
     for side, switch in switches.items():

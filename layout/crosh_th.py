@@ -139,7 +139,7 @@ def main(argv=None):
         top.wire(4, drop_x, y, drop_x, hold_y)
         top.wire(4, drop_x, hold_y, core_x, hold_y)
         top.wire(4, core_x, hold_y, core_x, core_top - 2.8)
-        top.label(net, 4, (drop_x + core_x) / 2, hold_y)
+        top.text(net, 4, (drop_x + core_x) / 2, hold_y)
 
     # ------------------------------------------------------------------------------
     # Clock tree
@@ -158,7 +158,7 @@ def main(argv=None):
     top.wire(3, 0, trk_y, 0, trk_tap)
     top.via(0, trk_tap, 2, 3)
     top.wire(2, -tap_x, trk_tap, tap_x, trk_tap)
-    top.label("trk", 3, 0, (trk_y + trk_tap) / 2)
+    top.text("trk", 3, 0, (trk_y + trk_tap) / 2)
     top.wire(3, edge, hld_y, 0, hld_y)
     top.via(0, hld_y, 3, 4)
     top.wire(4, 0, hld_y, 0, split_y)
@@ -167,7 +167,7 @@ def main(argv=None):
         top.wire(4, x, split_y, x, hld_tap)
         top.via(x, hld_tap, 2, 4)
         top.wire(2, x, hld_tap, tap_x if x > 0 else -tap_x, hld_tap)
-    top.label("hld", 4, 0, hld_y - 1.0)
+    top.text("hld", 4, 0, hld_y - 1.0)
 
     # ------------------------------------------------------------------------------
     # Bias and power-down
@@ -184,8 +184,12 @@ def main(argv=None):
     top.wire(4, core_x, jog_y, core_x, core_y)
     top.via(core_x, core_y, 3, 4)
 
+    # ibias rises on metal 4, because a riser on metal 3 would cross any bias
+    # bus that reaches past its pin
     _, x, y = bias.port("ibias")
-    top.wire(3, x, y, x, low_y)
+    top.via(x, y, 3, 4)
+    top.wire(4, x, y, x, low_y)
+    top.via(x, low_y, 3, 4)
     top.wire(3, x, low_y, inner[0] + 1.0, low_y)
     top.pin("ibias", 3, outer[0], low_y - PIN / 2, inner[0] + 1.0, low_y + PIN / 2)
 

@@ -251,6 +251,10 @@ class Macro(Layout):
         for texttype in (5, 16):
             self.top.add(gdstk.Label(net, (centre_x, centre_y), layer=layer, texttype=texttype))
 
+    def text(self, net, level, x, y):
+        """Name of an inner net on its metal, which a bench can probe and which is no port."""
+        self.top.add(gdstk.Label(net, (snap(x), snap(y)), layer=LAYER[f"met{level}"][0], texttype=5))
+
     def resistor(self, x0, y0, x1, y1, first, second, width=0.14, pad=0.3):
         """Straight metal 2 resistor from net first at (x0, y0) to net second at (x1, y1), under the kit's
         marker, with plain metal 2 of pad beyond each end for its terminals. Returns the drawn length."""

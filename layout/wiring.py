@@ -14,6 +14,9 @@ CLOCK  = re.compile(r"(clk|trk|hld)(_\w+)?")
 OUTPUT = re.compile(r"vout[pn](_[iq])?")
 VICTIM = re.compile(r"hold[pn](_[iq])?|nbias")
 
+# a clock tap, or a node of its route (trk_nq_fold0)
+ROUTE = re.compile(r"(trk|hld)_[pn]([iq])(_\w+)?")
+
 
 def value(text, where):
     found = re.fullmatch(r"([-+0-9.eE]+)([fpnua]?)", text.lower())
@@ -128,10 +131,10 @@ def routes(top):
     """Drawn length of each clock route from the generator to a channel's far switch, by phase and channel."""
     lengths = {}
     for first, second, _, length in top.resistors:
-        found = re.fullmatch(r"(trk|hld)_[pn]([iq])", second) or re.fullmatch(r"(trk|hld)_[pn]([iq])", first)
+        found = ROUTE.fullmatch(second) or ROUTE.fullmatch(first)
         if not found:
             sys.exit(f"wiring: a metal resistor between {first} and {second} is on no clock route")
-        key = found.groups()
+        key = found.groups()[:2]
         lengths[key] = lengths.get(key, 0.0) + length
     return lengths
 

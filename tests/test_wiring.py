@@ -55,6 +55,17 @@ def test_hold_difference_in_both_orders(capsys, tmp_path):
     assert figures["hold_difference_ff"] == pytest.approx(1.99)
 
 
+def test_route_through_its_own_nodes(capsys, tmp_path):
+    folded = tmp_path / "folded.spice"
+    folded.write_text((CASES / "top_extracted.spice").read_text().replace(
+        "R3 trk trk_nq sky130_fd_pr__res_generic_m2 w=0.14 l=98",
+        "R3 trk trk_nq_fold0 sky130_fd_pr__res_generic_m2 w=0.14 l=300\n"
+        "R5 trk_nq_fold0 trk_nq sky130_fd_pr__res_generic_m2 w=0.14 l=92"))
+    figures = run(capsys, top=folded)
+    assert figures["trk_q_route_um"] == pytest.approx(427)
+    assert figures["trk_i_route_um"] == pytest.approx(135)
+
+
 def test_garbled_value_fails(capsys, tmp_path):
     garbled = tmp_path / "garbled.spice"
     garbled.write_text((CASES / "top_extracted.spice").read_text().replace("1.4e-16", "1.4e-1x"))
