@@ -90,8 +90,8 @@ build/lef/%.lef: build/gds/%.gds spice/%.spice layout/views.tcl
 
 # spectrum, step and noise plots of the last sign-off run at tt, and the drawn blocks
 plots: layout
-	$(PYTHON) -m crosh.plots spectrum build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, leaf blocks extracted"
-	$(PYTHON) -m crosh.plots step build/signoff/crosh/spec/step/tt/step.txt doc/step_response_tt.png --title "tt, leaf blocks extracted"
+	$(PYTHON) -m crosh.plots spectrum build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, crosh_th macro extracted"
+	$(PYTHON) -m crosh.plots step build/signoff/crosh/spec/step/tt/step.txt doc/step_response_tt.png --title "tt, crosh_th macro extracted"
 	$(PYTHON) -m crosh.plots noise build/signoff/crosh/spec/noise/tt/density.txt doc/noise_density_tt.png --title "tt, leaf blocks extracted"
 	for block in $(BLOCKS) $(TOPS); do $(PYTHON) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 

@@ -10,7 +10,7 @@ SWITCH = [("Settling (mV)", "settling", "{:.2f}"), ("Noise (uV)", "noise", "{:.1
           ("Pedestal (mV)", "switch_pedestal", "{:.2f}"), ("Gate lead (mV)", "switch_gate_lead", "{:.0f}")]
 CLOCK = [("Gap (ns)", "clock_gap", "{:.2f}"), ("Larger gap (ns)", "clock_gap_ceiling", "{:.2f}"),
          ("ibias margin (mV)", "powerdown_ibias", "{:.0f}"), ("Wake error (mV)", "powerdown_wake", "{:.1e}")]
-PAIR = [("SFDR (dB)", "iq_sfdr", "{:.1f}"), ("Skew (ps)", "iq_skew", "{:.2f}"), ("Gap (ns)", "iq_clock_gap", "{:.2f}"),
+PAIR = [("SFDR (dB)", "iq_sfdr", "{:.1f}"), ("Skew (ps)", "iq_skew", "{:.1e}"), ("Gap (ns)", "iq_clock_gap", "{:.2f}"),
         ("Larger gap (ns)", "iq_clock_gap_ceiling", "{:.2f}"), ("Wake error (mV)", "iq_wake", "{:.1e}")]
 
 

@@ -1,6 +1,6 @@
 # CROSH
 
-CROSH is a fully differential track-and-hold for the I/Q baseband ADCs of a low-power sub-GHz IoT receiver, in SKY130 at 1.8 V. It holds a 0.4 Vpp differential signal at 1 MS/s. In place of an op-amp flip-around hold, each side samples onto a 2 pF MIM capacitor through a bootstrapped NMOS switch, and an open-loop source-degenerated nfet_01v8_lvt pair buffers the held value into the ADC. The pair's linearity comes from its local gm*R loop, so the buffer needs no feedback amplifier, and the whole cell draws about 52 uW. crosh_iq pairs an I and a Q channel on one bias block and one clock generator for the receiver's two ADCs, and draws about 103 uW.
+CROSH is a fully differential track-and-hold for the I/Q baseband ADCs of a low-power sub-GHz IoT receiver, in SKY130 at 1.8 V. It holds a 0.4 Vpp differential signal at 1 MS/s. In place of an op-amp flip-around hold, each side samples onto a 2 pF MIM capacitor through a bootstrapped NMOS switch, and an open-loop source-degenerated nfet_01v8_lvt pair buffers the held value into the ADC. The pair's linearity comes from its local gm*R loop, so the buffer needs no feedback amplifier, and the whole cell draws about 52 uW. Both the single channel crosh_th and the pair are drawn as macros with LEF and Verilog views. crosh_iq pairs an I and a Q channel on one bias block and one clock generator for the receiver's two ADCs, and draws about 103 uW.
 
 ## 1. Block diagram
 
@@ -25,7 +25,7 @@ The pair crosh_iq holds two channels on one clock generator and one bias block, 
  vinp_q, vinn_q --[2 x crosh_bootsw]--[crosh_core Q]--> voutp_q, voutn_q
 ```
 
-The four leaf cells are hand-written SPICE subcircuits in spice/, one block a file, and spice/crosh_th.spice wires them together with the estimated wire loads between blocks. spice/crosh_iq.spice wires the pair, with its clock routes as metal 2 RC branches of a floorplan's lengths. Every leaf cell is drawn by its own script in layout/ (section 2.3), and every whole-circuit bench simulates all four extracted from their layouts (capacitance only). The top cell is not drawn, so its inter-block wires stay estimates.
+The four leaf cells are hand-written SPICE subcircuits in spice/, one block a file. spice/crosh_th.spice and spice/crosh_iq.spice wire them into the single channel and the pair, and hold connectivity only, apart from the pair's clock trunk, which is the kit's metal 2 resistor at its drawn lengths. Every cell is drawn by its own script in layout/ (section 2.3). The two tops are macros that place the leaves' own drawn cells, and every whole-circuit bench and every pair bench simulates the macro as Magic extracts it, flat and for capacitance only.
 
 | Cell | Drawn | Contents |
 |---|---|---|
@@ -33,29 +33,29 @@ The four leaf cells are hand-written SPICE subcircuits in spice/, one block a fi
 | crosh_bootsw | yes | Bootstrapped nfet_01v8 switch (W 5 um), 13 by 13 um MIM boost capacitor (about 340 fF), devices on the boosted net in an isolated p-well tied to the bottom plate. A release NMOS with a kicked gate pulls the gate net onto the plate at the hold edge, before the plate is cleared, so the opening does not depend on vin. The signed-off netlist is Magic's extraction with the kit's p-well junction added. |
 | crosh_core | yes | Hold capacitors (2 pF each, four MIM units a side), nfet_01v8_lvt pair (28/1 um, two halves a side), R_S 50 kohm as eight 1.41 um strips for I/Q gain matching, tails of fourteen nfet_01v8 units over R_T 5 kohm, loads R_L 28.6 kohm, C_BW 1.54 pF. Every resistor is a chain of res_high_po strips at a kit width. |
 | crosh_bias | yes | Diode unit over R_D = 14 R_T at the 1 uA bench current, pd switch between the diode's gate and nbias with a pull-down on nbias. |
-| crosh_th | no | The single channel: one of each leaf cell but two switches. |
-| crosh_iq | no | The I/Q pair: one clock generator, one bias block, four switches and two cores, with the clock routes of its floorplan (datasheet section 8). |
+| crosh_th | yes, macro | The single channel: one of each leaf cell but two switches, mirrored above the core's hold array. |
+| crosh_iq | yes, macro | The I/Q pair: one clock generator, one bias block, four switches and two cores, Q mirroring I about the axis that holds the clock generator and the bias block (datasheet section 8). |
 
 ## 2. Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its minimum, typical and maximum over the corners, its source and its run, and the main curves.
 
-The table below gives the figures of `bash .ci/run` on a clean clone of commit 7c0ad67 with an empty HOME (the all-extracted sign-off run). Every transistor figure is from ngspice at the four locked corners, with all four leaf blocks extracted from their layouts (capacitance only, the switch with the kit's p-well junction added). The worst corner is named.
+The table below gives the figures of `make check` on the tree of commit 8723f8c (the all-macro sign-off run). Every transistor figure is from ngspice at the four locked corners. The whole-circuit rows simulate the drawn crosh_th macro as Magic extracts it, flat and for capacitance only, with the kit's p-well junction added at both switches, and the block rows simulate their leaf blocks extracted the same way. The worst corner is named.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
 | SFDR, 0.4 Vpp differential near Nyquist | at least 48 dB | 66.2 dB | ff | met |
-| SFDR at the typical corner | at least 48 dB | 72.5 dB | tt | met |
-| Settling error 400 ns after the hold edge | at most 1 mV | 0.35 mV | ss_hot | met |
+| SFDR at the typical corner | at least 48 dB | 72.6 dB | tt | met |
+| Settling error 400 ns after the hold edge | at most 1 mV | 0.34 mV | ss_hot | met |
 | Input-referred noise, .noise plus 2kT/C (estimate) | at most 200 uV | 152.9 uV | ss_hot | met |
 | Hold droop over 1 us, ff at 85 C | at most 0.5 mV | 0.007 mV | ff, 85 C | met |
-| Offset sigma, 30 fixed-seed samples | at most 4 mV | 2.33 mV | tt | met |
-| Power at 1 MS/s | at most 60 uW | 52.7 uW | tt | met |
-| Model against transistors on SFDR | at most 3 dB | 0.07 dB (model 72.61, transistors 72.54 dB) | tt | met |
+| Offset sigma, 30 fixed-seed samples | at most 4 mV | 1.93 mV | tt | met |
+| Power at 1 MS/s | at most 60 uW | 52.5 uW | tt | met |
+| Model against transistors on SFDR | at most 3 dB | 0.07 dB (model 72.64, transistors 72.57 dB) | tt | met |
 | SFDR stretch goal | at least 56 dB | 66.2 dB | ff | met (stretch) |
 | SNDR of the error model with noise | at least 52 dB | 59.4 dB | tt | met (stretch) |
 | SFDR of the error model | at least 48 dB | 72.6 dB | tt | met |
-| Largest spur, model less transistors | at most -70 dBc | -85.9 dBc | ss_cold | met |
+| Largest spur, model less transistors | at most -70 dBc | -85.8 dBc | ss_cold | met |
 | Non-overlap gap, both switches as load | at least 0.5 ns | 0.94 ns | ff | met |
 | Larger non-overlap gap | at most 3 ns | 2.17 ns | ss_hot | met |
 | Switch on-resistance, full-scale range | at most 300 ohm | 248 ohm | ss_hot | met |
@@ -63,23 +63,23 @@ The table below gives the figures of `bash .ci/run` on a clean clone of commit 7
 | Differential pedestal at full scale, 500 ohm source | at most 2 mV | 0.69 mV | ff | met |
 | Gate below vin + V_T before the plate moves 10 mV | at least 0 mV | -987 mV | ff | unmet, out of reach after three designs (best -716 mV at ss_cold in this run) |
 | ibias pin margin in power-down | at least 0 mV | 778 mV | ss_hot | met |
-| Fourth held sample after pd falls | at most 1 mV | 0.00006 mV | ff | met |
+| Fourth held sample after pd falls | at most 1 mV | 0.00004 mV | ff | met |
 
-The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SFDR at ss_hot reads 98.9 dB, because the switch's and the buffer's third-order terms nearly cancel there. The sine bench runs at reltol 1e-6. The whole run took 861 s (`make check`). The output spectrum at tt is shown below (doc/sine_spectrum_tt.png, drawn by crosh/plots.py from the held record of the same run).
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SFDR at ss_hot reads 99.1 dB, because the switch's and the buffer's third-order terms nearly cancel there. The sine bench runs at reltol 1e-6. The offset sigma fell from 2.33 mV to 1.93 mV when the macro was drawn, because the flat extraction numbers the devices anew, so the fixed seeds fall on other devices. The run took 1,674 s while `make crossings` ran beside it on the same 8 cores. The output spectrum at tt is shown below (doc/sine_spectrum_tt.png, drawn by crosh/plots.py from the held record of the same run).
 
 ![Held output spectrum at tt](doc/sine_spectrum_tt.png)
 
 ### 2.1 Error model
 
-crosh/model.py is the model bench of signoff/crosh.toml. At the run's corner it simulates the switch's held value at DC levels across twice full scale, the buffer's DC transfer with a balun on the hold nodes, the buffer's .noise density and hold capacitance, and the output time constant, through the same models and netlist as every other bench. It fits each transfer to a polynomial, composes the switch and the buffer with their signs, and reads SFDR and THD of a noiseless 4096-point record with crosh/spectrum.py. SNDR is read from the same record with 2kT/C and buffer noise added from a seeded generator. It then runs the sine bench's deck at the same corner and prints the difference of the two SFDR figures and of the two largest spurs. The model bench runs at every locked corner in CI. In the run above the model read 72.61, 99.81, 69.33 and 66.20 dB at tt, ss_hot, ss_cold and ff, against 72.54, 98.92, 70.73 and 66.22 dB on the transistors. The largest spurs differ by -114.5, -119.1, -85.9 and -120.3 dBc of the fundamental. The buffer sets the SFDR at tt, ss_cold and ff, and the switch's held value is linear to -110 dBc or better. The model's SFDR is held to its own row at tt, because a circuit slip moves the model and the transistors together. The planted fault bias_diode_wide (a bias diode ten times too wide, with the bias layout rebuilt from the patch) drops it to 43.2 dB, against 43.3 dB on the transistors, in the same run. `make curves` draws SFDR and SNDR against level and frequency at tt and ff from the model (doc/model_sfdr_level.png, doc/model_sfdr_frequency.png). The plots in doc/ were drawn by `python3 -m crosh.model curves` from the model.json files of the tt and ff model runs of the run above.
+crosh/model.py is the model bench of signoff/crosh.toml. At the run's corner it simulates the switch's held value at DC levels across twice full scale, the buffer's DC transfer with a balun on the hold nodes, the buffer's .noise density and hold capacitance, and the output time constant, through the same models and netlist as every other bench. It fits each transfer to a polynomial, composes the switch and the buffer with their signs, and reads SFDR and THD of a noiseless 4096-point record with crosh/spectrum.py. SNDR is read from the same record with 2kT/C and buffer noise added from a seeded generator. It then runs the sine bench's deck at the same corner and prints the difference of the two SFDR figures and of the two largest spurs. The model bench runs at every locked corner in CI. The model takes crosh_th from the sign-off netlist, so its transistor sine runs on the extracted macro. In the run above the model read 72.64, 99.08, 69.26 and 66.21 dB at tt, ss_hot, ss_cold and ff, against 72.57, 99.12, 70.65 and 66.23 dB on the transistors. The largest spurs differ by -114.4, -145.4, -85.8 and -119.7 dBc of the fundamental. The buffer sets the SFDR at tt, ss_cold and ff, and the switch's held value is linear to -110 dBc or better. The model's SFDR is held to its own row at tt, because a circuit slip moves the model and the transistors together. The planted fault bias_diode_wide (a bias diode ten times too wide, with the bias block and the single-channel macro rebuilt from the patch) drops it to 43.2 dB in the same run. `make curves` draws SFDR and SNDR against level and frequency at tt and ff from the model (doc/model_sfdr_level.png, doc/model_sfdr_frequency.png). The plots in doc/ were drawn by `python3 -m crosh.model curves` from the model.json files of the tt and ff model runs of the CI run of commit 7c0ad67, before the macros were drawn.
 
 ### 2.2 Crossings and mismatch
 
-Each block's shortest bench was run once outside CI at the sixteen crossings of ss and ff transistors, high and low passives, 1.62 V and 1.98 V, and -40 C and 85 C (`make crossings`, on the tree of commit 7c0ad67, every leaf block extracted). Every row but the gate lead was met at every crossing. The switch's on-resistance is at most 262 ohm and the noise row at most 168.3 uV. The figures are recorded in doc/crossings.md. `make switch-record` runs the switch and pedestal benches at the locked corners and the crossings, and its schematic and extracted runs are compared in the switch's substrate-stress failure note. The offset bench with 300 fixed-seed samples at tt (`make offset300`) gave a mean of -0.001 mV and a sigma of 2.27 mV on the tree of commit 7c0ad67, with every leaf block extracted, recorded in doc/offset300.md.
+Each block's shortest bench and the pair's sine, skew and power-down benches were run once outside CI at the sixteen crossings of ss and ff transistors, high and low passives, 1.62 V and 1.98 V, and -40 C and 85 C (`make crossings`, on the tree of commit 8723f8c, every leaf block and both macros extracted). Every row but the gate lead was met at every crossing. The switch's on-resistance is at most 262 ohm, the noise row at most 168.3 uV and the pair's SFDR at least 65.4 dB. The figures are recorded in doc/crossings.md. `make switch-record` runs the switch and pedestal benches at the locked corners and the crossings, and its schematic and extracted runs are compared in the switch's substrate-stress failure note. The offset bench with 300 fixed-seed samples at tt (`make offset300`) gave a mean of -0.001 mV and a sigma of 2.27 mV on the tree of commit 7c0ad67, with every leaf block extracted and the wires between them estimated, recorded in doc/offset300.md. It was not rerun on the drawn macro.
 
 ### 2.3 Drawn blocks
 
-Every leaf block is drawn by its own script in layout/, which reads every size from the block's netlist in spice/ and places devices from the kit's own generators (layout/crosh_devices.tcl, run in Magic by `make layout`). The layer table, the via stacks, the schematic reader and the generator call are shared in layout/drawing.py. No router or placer is used. Each block has a substrate tie ring and its ports labelled on metal, and each is signed off alone by its own configuration of kind analog at tt, ss_hot and ff. The figures of those runs in the same CI run are given below.
+Every leaf block is drawn by its own script in layout/, which reads every size from the block's netlist in spice/ and places devices from the kit's own generators (layout/crosh_devices.tcl, run in Magic by `make layout`). The two macros are drawn by layout/crosh_th.py and layout/crosh_iq.py, which place the leaves' own cells by reference, draw each net between them as a few explicit segments, ring the macro with vss and vdd on metal 4 and put every port as a pin on the outline. The layer table, the via stacks, the schematic reader, the generator call and the macro placement are shared in layout/drawing.py. No router or placer is used. Each block and macro is signed off alone by its own configuration of kind analog at tt, ss_hot and ff. The figures of those runs in the same sign-off run are given below.
 
 | Block | Configuration | Area | Outline | Own row, limit | Figure (tt, ss_hot, ff) | Verdict |
 |---|---|---|---|---|---|---|
@@ -88,8 +88,10 @@ Every leaf block is drawn by its own script in layout/, which reads every size f
 | crosh_bias | signoff/crosh_bias.toml | 3,613 um2 | 56.6 by 63.8 um | bias_tail_error, at most 10 % | 1.6, 1.4, 2.0 % | SIGNOFF PASS |
 | crosh_clkgen | signoff/crosh_clkgen.toml | 387 um2 | 34.4 by 11.3 um | clkgen_gap, at least 0.5 ns | 1.36, 2.13, 0.91 ns | SIGNOFF PASS |
 | Sum of the four | | 18,070 um2 | | | | |
+| crosh_th | signoff/crosh_th.toml | 30,393 um2 | 102.9 by 295.3 um | th_pedestal, at most 2 mV | 0.60, 0.54, 0.69 mV | SIGNOFF PASS |
+| crosh_iq | signoff/crosh_iq.toml | 56,155 um2 | 141.7 by 396.4 um | iq_top_skew, at most 10 ps | 3.6e-5, 6.7e-5, 1.9e-5 ps | SIGNOFF PASS |
 
-Every block has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS. The planted layout faults are caught by LVS after the clean match in the same run: pair_drain_crossed in the core and bootsw_deep_well_missing in the switch (the deep n-well left out, so the p-well merges with the substrate and the bodies of the seven NMOS on the boosted net land on vss). The area is each configuration's CELL.area_um2. The drawn blocks are shown below, each device outlined in the colour of its group (drawn by `make plots` through layout/plot_layout.py).
+Every block has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS. The planted layout faults are caught by LVS after the clean match in the same run: pair_drain_crossed in the core and bootsw_deep_well_missing in the switch (the deep n-well left out, so the p-well merges with the substrate and the bodies of the seven NMOS on the boosted net land on vss). Each macro also passes the sign-off's lef check on its LEF abstract. The leaves of crosh_th sum to 19,238 um2 and those of crosh_iq to 34,476 um2. The macros' wiring was drawn to a budget on the nets that carry the matching, and `make extracted` prints it from the extracted netlist (datasheet section 7.1): each hold node gets 3.5 to 6.8 fF of wiring, p and n within 0.83 fF, with no coupling from a clock or an output, and the I and Q clock routes are the same length. No planted layout slip of a macro other than iq_q_far_clock is caught by a simulated row (datasheet section 9). The area is each configuration's CELL.area_um2. The drawn blocks and macros are shown below, each device or leaf outlined in the colour of its group (drawn by `make plots` through layout/plot_layout.py).
 
 ![Drawn core](doc/crosh_core_layout.png)
 
@@ -99,22 +101,26 @@ Every block has zero DRC errors in the kit's KLayout deck and in Magic's rules a
 
 ![Drawn clock generator](doc/crosh_clkgen_layout.png)
 
+![Drawn single-channel macro](doc/crosh_th_layout.png)
+
+![Drawn I/Q pair macro](doc/crosh_iq_layout.png)
+
 ### 2.4 I/Q pair
 
-The pair's rows in signoff/crosh.toml are given below, from the same CI run, with every leaf block extracted. The pair's clock routes are the kit's metal 2 resistor at the lengths of a floorplan in which the clock generator and the bias block sit between the two channels (datasheet section 8.1). The gain mismatch and the crosstalk come from 30 fixed-seed mismatch samples at tt, and the other rows from the four locked corners.
+The pair's rows in signoff/crosh.toml are given below, from the same sign-off run, on the drawn crosh_iq macro extracted flat. Its clock trunk is the kit's metal 2 resistor at the drawn lengths, with the clock generator and the bias block between the two channels (datasheet section 8.1), and the capacitance that Magic leaves on each resistor body is moved onto its ends (layout/bodies.py). The gain mismatch and the crosstalk come from 30 fixed-seed mismatch samples at tt, and the other rows from the four locked corners.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
 | SFDR of the worse channel, both in quadrature near Nyquist | at least 48 dB | 66.2 dB | ff | met |
-| I/Q hold-edge skew, magnitude | at most 10 ps | 0.32 ps | ss_hot | met |
-| Non-overlap gap at the far switches | at least 0.5 ns | 1.04 ns | ff | met |
-| Larger non-overlap gap at the far switches | at most 3 ns | 2.39 ns | ss_cold | met |
-| Power of the pair at 1 MS/s | at most 120 uW | 103.3 uW | tt | met |
+| I/Q hold-edge skew at the switch taps, magnitude | at most 10 ps | 0.00007 ps | ss_hot | met |
+| Non-overlap gap at the far switches | at least 0.5 ns | 1.01 ns | ff | met |
+| Larger non-overlap gap at the far switches | at most 3 ns | 2.31 ns | ss_cold | met |
+| Power of the pair at 1 MS/s | at most 120 uW | 103.1 uW | tt | met |
 | Fourth held sample after pd falls, nbias on both cores | at most 1 mV | 0.0014 mV | ss_cold | met |
-| I/Q gain mismatch, sigma of 30 samples | at most 0.3 % | 0.169 % | tt | met |
-| Idle Q channel at the tone of a full-scale I channel, every sample | at most -70 dBc | -117.1 dBc | tt | met |
+| I/Q gain mismatch, sigma of 30 samples | at most 0.3 % | 0.176 % | tt | met |
+| Idle Q channel at the tone of a full-scale I channel, every sample | at most -70 dBc | -114.3 dBc | tt | met |
 
-The pair's image rejection, IRR = 10 log[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)], is computed by crosh/iq.py. At three sigma of the gain mismatch and the largest skew of the skew row it is 51.9 dB, and the gain mismatch sets it. The planted fault iq_q_far_clock (the Q switches on a clock route four times as long) moves the skew to 11.7 to 42.7 ps and is caught. The single channel's power row stays on crosh_th, because the pair draws about twice the power that the specification holds for one channel.
+The pair's image rejection, IRR = 10 log[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)], is computed by crosh/iq.py. At three sigma of the gain mismatch and the largest skew of the skew row it is 51.6 dB, and the gain mismatch sets it. The planted layout fault iq_q_far_clock (the Q channel's trunk segments folded to four times their length, with the netlist to match) moves the skew to 10.3, 18.3, 11.8 and 5.5 ps at tt, ss_hot, ss_cold and ff, and is caught at three corners. The single channel's power row stays on crosh_th, because the pair draws about twice the power that the specification holds for one channel.
 
 ## 3. Setup
 
@@ -123,11 +129,11 @@ The project needs ngspice, the SKY130 kit under $PDK_ROOT (sky130A, with libs.te
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the sine bench and the pair's sine bench at tt and prints SFDR. |
-| `make check` | Builds the four layouts and the switch's extracted netlist, runs the tests, the sizing and budget scripts, and `signoff run` on each configuration in signoff/, then prints the run time of each bench. It fails on SIGNOFF FAIL or ERROR. |
+| `make check` | Builds the six layouts, the extracted netlists and the LEF views, runs the tests, the sizing and budget scripts, and `signoff run` on each configuration in signoff/, then prints the run time of each bench. It fails on SIGNOFF FAIL or ERROR. |
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason, which is the state of this release.
 
-Other targets are `make curves` (the model's curves of section 2.1, from model bench runs at tt and ff), `make plots` (the spectrum, step response and noise density at tt from the last `signoff run`, and the layout plots), `make crossings`, `make switch-record` and `make offset300` (the records of section 2.2, outside CI), `make layout` (writes the four GDS files under build/gds/, which needs Magic and gdstk), `make extracted` (Magic's extraction of the switch with the kit's p-well junction added, build/extracted/crosh_bootsw_wells.spice), `make tables` (regenerates the gm/ID and switch tables in crosh/sizing/tables), `make sizing` (prints the operating points that the tables predict) and `make budget` (prints the error budget at tt and ss_hot).
+Other targets are `make curves` (the model's curves of section 2.1, from model bench runs at tt and ff), `make plots` (the spectrum, step response and noise density at tt from the last `signoff run`, and the layout plots), `make crossings`, `make switch-record` and `make offset300` (the records of section 2.2, outside CI), `make layout` (writes the six GDS files under build/gds/, which needs Magic and gdstk), `make extracted` (Magic's extraction of every block and macro, the signed-off netlists of the switch and the macros with the kit's p-well junction added, and each macro's wiring figures in build/extracted/crosh_th.wiring and crosh_iq.wiring), `make views` (the macros' LEF abstracts, section 4.1), `make tables` (regenerates the gm/ID and switch tables in crosh/sizing/tables), `make sizing` (prints the operating points that the tables predict) and `make budget` (prints the error budget at tt and ss_hot).
 
 ## 4. Ports
 
@@ -144,19 +150,34 @@ The top cell crosh_th has the following ports.
 
 The pair crosh_iq has one input and one output pair a channel (vinp_i, vinn_i, vinp_q, vinn_q, voutp_i, voutn_i, voutp_q, voutn_q), each as on crosh_th, and one clk, pd, ibias, vdd and vss for both channels.
 
+### 4.1 Views
+
+An integrator places either macro from three views. The GDS and the LEF are built from the sources by make into build/ and are not committed. The table below names them.
+
+| View | File | Made by |
+|---|---|---|
+| GDS | build/gds/crosh_th.gds, build/gds/crosh_iq.gds | `make layout`, the macro's script in layout/ |
+| LEF abstract | build/lef/crosh_th.lef, build/lef/crosh_iq.lef | `make views`, Magic through layout/views.tcl |
+| Verilog stub | verilog/crosh_th.v, verilog/crosh_iq.v | written by hand |
+
+The LEF is CLASS BLOCK, with every pin on metal 3 (signals) or metal 4 (vdd, vss) at the outline, in the schematic's port order with its direction and use, and every other shape as obstruction. The Verilog stubs hold the same ports in the same order, with vdd and vss under USE_POWER_PINS, and no behaviour. The pins' edges and positions are tabled in datasheet section 7.2.
+
 ## 5. Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | The four leaf cells, the single channel crosh_th and the pair crosh_iq |
-| layout/ | One layout script a block, their shared module (drawing.py), the device generator script, the switch's junction script and the layout plot |
+| layout/ | One layout script a block or macro, their shared module (drawing.py), the device generator script, the extraction steps (junctions.py for the p-well junction, bodies.py for the pair's trunk capacitance), the wiring report (wiring.py), the LEF writer (views.tcl) and the layout plot |
+| verilog/ | The macros' Verilog stubs |
 | benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power), block benches (clock, switch, pedestal, powerdown) the pair's benches (iq_sine, iq_skew, iq_match, iq_power, iq_powerdown) and the drawn blocks' own benches (core, bootsw_ron, bias_tail, clkgen_gap) |
 | crosh/ | FFT (spectrum.py), error budget (budget.py), error model (model.py), the pair's image rejection and mismatch figures (iq.py), plots (plots.py), corner runner (kit.py), sizing scripts and tables (sizing/) |
-| signoff/ | The configuration of the whole circuit, one of each drawn block, the copy of the locked limits and the pending list |
+| signoff/ | The configuration of the whole circuit, one of each drawn block and macro, the copy of the locked limits and the pending list |
 | crossings/ | The configurations of the crossings and of the switch record, run outside CI, and the record's table printer |
-| tests/ | Tests of the FFT, the budget, the model, the image rejection, the plot readers and the switch's junction script, test inputs in tests/cases, planted faults in tests/faults |
+| tests/ | Tests of the FFT, the budget, the model, the image rejection, the plot readers, the extraction steps and the wiring report, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | Datasheet, design review, crossings and offset records, notes on design failures, plots |
 
 ## 6. Open items
 
 signoff/pending lists what is still open. Only the switch's gate-lead row stands there, which three designs missed and which stays printed as unmet with its best figure and its three records. The differential pedestal that the gate-lead row guards is met with more than 55 % margin at every corner and crossing.
+
+Outside the specification, the macros carry one planted layout fault caught by a simulated row, iq_q_far_clock. No second slip in a macro was found that a simulated row catches, because no hold line runs near a clock line in either floorplan (datasheet section 9).
