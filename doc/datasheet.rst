@@ -1299,9 +1299,9 @@ The ports of crosh_iq are given below.
 -------------
 
 The pair's rows of signoff/crosh.toml are given below. Every figure is from
-ngspice with the pair's four leaf cells extracted, as in section 4, in the CI
-run of commit 7c0ad67. Min and max are taken over the corners where the row
-is held, and typ is the figure at tt.
+ngspice on the drawn crosh_iq macro, extracted flat, in the sign-off run of
+commit 8723f8c (section 4). Min and max are taken over the corners where the
+row is held, and typ is the figure at tt.
 
 .. list-table::
    :header-rows: 1
@@ -1430,7 +1430,10 @@ the image rejection ratio
 IRR = 10 log10[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)],
 
 which crosh/iq.py computes (g = 1 with phi = 0 is refused, because the image
-is then zero). The spread over the 30 samples is given below.
+is then zero). The spread over the 30 samples in the CI run of commit
+7c0ad67, before the pair was drawn, is given below. On the drawn macro the
+sign-off run of commit 8723f8c read a gain mismatch sigma of 0.176 % and a
+worst crosstalk of -114.3 dBc.
 
 .. list-table::
    :header-rows: 1
@@ -1468,8 +1471,9 @@ is then zero). The spread over the 30 samples is given below.
      - 12.1 dB
 
 At three sigma of the gain mismatch (g = 1.00508) and the largest skew of the
-skew row (0.315 ps at ss_hot), the IRR is 51.9 dB, so the image sits near
--52 dBc. The gain mismatch sets it: with g = 1 the same skew alone gives
+skew row (0.315 ps at ss_hot), the IRR was 51.9 dB in that run, so the image
+sits near -52 dBc. On the drawn macro (g = 1.00527, skew 6.7e-5 ps) it is
+51.6 dB. The gain mismatch sets it: with g = 1 the same skew alone gives
 126 dB, and three sigma of the mismatch run's skew (17.7 ps) gives 91 dB. The
 gain follows the R_S and R_L strip matching, which is why R_S is eight
 1.41 um strips (292 um2), whose own mismatch is about 0.12 % a channel.
@@ -1482,6 +1486,9 @@ three sigma, well under the gain mismatch's.
 8.5 Power and wake-up
 ---------------------
 
+The figures of this section are from the CI run of commit 7c0ad67, before the
+pair was drawn. On the drawn macro the sign-off run of commit 8723f8c read
+103.1 uW at tt and a fourth-sample error of at most 1.4e-3 mV (ss_cold).
 The pair draws 56.38 uA from vdd and 1 uA into ibias at tt, 103.3 uW in all.
 Both channels wake together when pd falls. With nbias on 56 tail units the
 first held sample is off by 21 to 36 mV and the second by at most 0.46 mV, so
