@@ -6,6 +6,8 @@ import pathlib
 import re
 import sys
 
+from junctions import nets_of
+
 RESISTOR = "sky130_fd_pr__res_generic_m2"
 TOLERANCE = 0.001   # um, below the 5 nm grid
 
@@ -64,14 +66,10 @@ def number(text, line):
 def move(lines, resistors):
     """Netlist lines with each body net's capacitors split onto its resistor's terminals, the moved and
     dropped capacitance, and each body's resistor."""
-    devices, nets = [], set()
+    nets, devices = nets_of(lines), []
     for line in lines:
         fields = line.split()
-        if not fields or fields[0].startswith("*") or fields[0].lower() == ".ends":
-            continue
-        names = fields[2:] if fields[0].lower() == ".subckt" else [f for f in fields[1:] if "=" not in f]
-        nets.update(names)
-        if fields[0][0] in "rR" and len(fields) > 3 and fields[3] == RESISTOR:
+        if fields and fields[0][0] in "rR" and len(fields) > 3 and fields[3] == RESISTOR:
             lengths = [number(f[2:], line) for f in fields[4:] if f.startswith("l=")]
             devices.append(({fields[1], fields[2]}, lengths[0] if lengths else None))
 
