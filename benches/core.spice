@@ -8,6 +8,7 @@ CROSH core bench
 * supplies and bias
 Vdd       vdd      0       {vdd}
 Vss       vss      0       0
+Vsleep    sleep    0       0
 Vrail     rail     0       {vdd}
 Ibias     rail     ibias   1u
 Vpd       pd       0       0
@@ -24,7 +25,7 @@ Rhn       src_n    holdn   500
 Cadcp     voutp    0       150f
 Cadcn     voutn    0       150f
 
-Xcore     holdp holdn voutp voutn nbias vdd vss crosh_core
+Xcore     holdp holdn voutp voutn nbias sleep vdd vss crosh_core
 Xbias     ibias pd nbias vdd vss crosh_bias
 
 .option reltol=1e-6

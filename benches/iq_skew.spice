@@ -7,6 +7,7 @@ CROSH I/Q hold-edge skew bench
 * supplies and bias
 Vdd       vdd      0       {vdd}
 Vss       vss      0       0
+Vsleep    sleep    0       0
 Vrail     rail     0       {vdd}
 Ibias     rail     ibias   1u
 Vpd       pd       0       0
@@ -30,7 +31,7 @@ Cadcp_q   voutp_q  0       150f
 Cadcn_q   voutn_q  0       150f
 
 Xdut      vinp_i vinn_i vinp_q vinn_q voutp_i voutn_i voutp_q voutn_q
-+         clk pd ibias vdd vss crosh_iq
++         clk pd sleep ibias vdd vss crosh_iq
 
 .option reltol=1e-5
 .control

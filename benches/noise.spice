@@ -12,6 +12,7 @@ CROSH buffer noise bench
 
 Vdd       vdd      0        {vdd}
 Vss       vss      0        0
+Vsleep    sleep    0        0
 Vrail     rail     0        {vdd}
 Ibias     rail     ibias    1u
 Vpd       pd       0        0
@@ -35,7 +36,7 @@ Vsensen   driven   holdn    0
 * ------------------------------------------------------------------------------
 
 Xbias     ibias pd nbias vdd vss crosh_bias
-Xcore     holdp holdn voutp voutn nbias vdd vss crosh_core
+Xcore     holdp holdn voutp voutn nbias sleep vdd vss crosh_core
 Cadcp     voutp    0        150f
 Cadcn     voutn    0        150f
 

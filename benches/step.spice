@@ -7,6 +7,7 @@ CROSH step bench
 * supplies and bias
 Vdd       vdd      0       {vdd}
 Vss       vss      0       0
+Vsleep    sleep    0       0
 Vrail     rail     0       {vdd}
 Ibias     rail     ibias   1u
 Vpd       pd       0       0
@@ -25,7 +26,7 @@ Rinn      src_n    vinn    500
 Cadcp     voutp    0       150f
 Cadcn     voutn    0       150f
 
-Xdut      vinp vinn voutp voutn clk pd ibias vdd vss crosh_th
+Xdut      vinp vinn voutp voutn clk pd sleep ibias vdd vss crosh_th
 
 .option reltol=1e-5
 .control

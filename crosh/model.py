@@ -126,11 +126,12 @@ Vss       vss      0       0
 Vrail     rail     0       {vdd}
 Ibias     rail     ibias   1u
 Vpd       pd       0       0
+Vsleep    sleep    0       0
 Cadcp     voutp    0       150f
 Cadcn     voutn    0       150f
 """
 
-BUFFER = """Xcore     holdp holdn voutp voutn nbias vdd vss crosh_core
+BUFFER = """Xcore     holdp holdn voutp voutn nbias sleep vdd vss crosh_core
 Xbias     ibias pd nbias vdd vss crosh_bias
 """
 
@@ -164,7 +165,7 @@ def switch_deck(header, netlist):
         + level_source("Vleveln", "level_n", -1)
         + "Rinp      level_p  vinp    500\n"
         + "Rinn      level_n  vinn    500\n"
-        + "Xdut      vinp vinn voutp voutn clk pd ibias vdd vss crosh_th\n"
+        + "Xdut      vinp vinn voutp voutn clk pd sleep ibias vdd vss crosh_th\n"
         + f"""
 .option reltol=1e-6
 .control

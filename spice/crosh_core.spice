@@ -2,7 +2,7 @@
 * crosh_core.spice   Buffer with hold and bandwidth capacitors
 * ------------------------------------------------------------------------------
 
-.subckt crosh_core holdp holdn voutp voutn nbias vdd vss
+.subckt crosh_core holdp holdn voutp voutn nbias sleep vdd vss
 
 * ------------------------------------------------------------------------------
 * Hold capacitors
@@ -48,39 +48,80 @@ xrs_7  rs7   sn    vss  sky130_fd_pr__res_high_po  w=1.41 l=25.93
 
 * Fourteen 1 uA units per side, each the size of the bias diode. L = 2 um rather
 * than 4 um keeps V_DS,sat near 60 mV, which the ss_cold headroom needs.
-xm3_0  sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_1  sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_2  sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_3  sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_4  sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_5  sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_6  sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_7  sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_8  sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_9  sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_10 sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_11 sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_12 sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_13 sp  nbias  tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_0  sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_1  sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_2  sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_3  sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_4  sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_5  sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_6  sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_7  sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_8  sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_9  sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_10 sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_11 sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_12 sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_13 sp  ng     tp  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xm4_0  sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_1  sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_2  sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_3  sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_4  sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_5  sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_6  sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_7  sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_8  sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_9  sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_10 sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_11 sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_12 sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4_13 sn  nbias  tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_0  sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_1  sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_2  sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_3  sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_4  sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_5  sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_6  sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_7  sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_8  sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_9  sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_10 sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_11 sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_12 sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_13 sn  ng     tn  vss  sky130_fd_pr__nfet_01v8  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 5 kohm, I_T R_T = 70 mV and g_m,t R_T near 1.4
-xrt_p  tp  vss  vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
-xrt_n  tn  vss  vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrt_p  tp  fp   vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+xrt_n  tn  fn   vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
+
+* ------------------------------------------------------------------------------
+* Sleep
+* ------------------------------------------------------------------------------
+
+* Foot switches under R_T, open in sleep. W = 20 um gives R_on near 32 ohm at
+* ss_cold, under 1 % of R_T, so the tail headroom and the mirror ratio move by
+* under 1 %. Four fingers of 5 um keep the device short beside R_T.
+xmf_p  fp  foot  vss  vss  sky130_fd_pr__nfet_01v8  w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmf_n  fn  foot  vss  vss  sky130_fd_pr__nfet_01v8  w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Gate isolation: the tails' gates (ng) leave nbias before the feet open and
+* return after they close, so ng keeps the tails' gate charge while asleep and
+* the wake takes none from nbias, which only the 1 uA reference refills. An lvt
+* nfet, because nbias sits near 0.8 V at ss_cold, where a plain transmission
+* gate of minimum devices reads 5.8 Mohm and ng (1 pF) can't follow nbias;
+* W = 1 um gives 28 kohm there, 28 ns on ng. It carries no DC current, and its
+* channel charge (under 1 fC) is a thousandth of the tails' gate charge.
+xmi    ng  iso  nbias  vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Sequencer, static gates. sleep_d is sleep through two L = 1 um inverters.
+* foot = not (sleep and sleep_d) opens late and closes early; iso = not (sleep
+* or sleep_d) opens early and closes late, so the isolation always brackets
+* the feet. Logic gates are minimum size as they drive only gates, the NOR's
+* pfets 0.84 um for the series pull-up.
+xd1_n  sleep_m  sleep    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd1_p  sleep_m  sleep    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2_n  sleep_d  sleep_m  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2_p  sleep_d  sleep_m  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* foot NAND: 1 um devices drive the two feet's 0.1 pF of gate in about 2 ns
+xfa_n  foot     sleep    foot_m  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfb_n  foot_m   sleep_d  vss     vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfa_p  foot     sleep    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfb_p  foot     sleep_d  vdd     vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* iso NOR
+xia_n  iso      sleep    vss     vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib_n  iso      sleep_d  vss     vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xia_p  iso_m    sleep    vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xib_p  iso      sleep_d  iso_m   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * Loads and bandwidth

@@ -12,7 +12,7 @@
 * script stops if a drawn length differs from the one given here.
 
 .subckt crosh_iq vinp_i vinn_i vinp_q vinn_q voutp_i voutn_i voutp_q voutn_q
-+ clk pd ibias vdd vss
++ clk pd sleep ibias vdd vss
 
 * ------------------------------------------------------------------------------
 * Shared clock and bias
@@ -27,7 +27,7 @@ Xbias         ibias pd nbias vdd vss                        crosh_bias
 
 Xswitch_pi    vinp_i holdp_i trk_pi hld_pi vdd vss          crosh_bootsw
 Xswitch_ni    vinn_i holdn_i trk_ni hld_ni vdd vss          crosh_bootsw
-Xcore_i       holdp_i holdn_i voutp_i voutn_i nbias vdd vss crosh_core
+Xcore_i       holdp_i holdn_i voutp_i voutn_i nbias sleep vdd vss crosh_core
 
 * ------------------------------------------------------------------------------
 * Q channel
@@ -35,7 +35,7 @@ Xcore_i       holdp_i holdn_i voutp_i voutn_i nbias vdd vss crosh_core
 
 Xswitch_pq    vinp_q holdp_q trk_pq hld_pq vdd vss          crosh_bootsw
 Xswitch_nq    vinn_q holdn_q trk_nq hld_nq vdd vss          crosh_bootsw
-Xcore_q       holdp_q holdn_q voutp_q voutn_q nbias vdd vss crosh_core
+Xcore_q       holdp_q holdn_q voutp_q voutn_q nbias sleep vdd vss crosh_core
 
 * ------------------------------------------------------------------------------
 * Clock trunk, metal 2 at 0.14 um

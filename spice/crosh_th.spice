@@ -2,7 +2,7 @@
 * crosh_th.spice   Track-and-hold top, blocks and their nets
 * ------------------------------------------------------------------------------
 
-.subckt crosh_th vinp vinn voutp voutn clk pd ibias vdd vss
+.subckt crosh_th vinp vinn voutp voutn clk pd sleep ibias vdd vss
 
 * clock phases
 Xclkgen       clk pd trk hld vdd vss                    crosh_clkgen
@@ -12,7 +12,7 @@ Xswitch_p     vinp holdp trk hld vdd vss                crosh_bootsw
 Xswitch_n     vinn holdn trk hld vdd vss                crosh_bootsw
 
 * buffer and hold capacitors
-Xcore         holdp holdn voutp voutn nbias vdd vss     crosh_core
+Xcore         holdp holdn voutp voutn nbias sleep vdd vss crosh_core
 Xbias         ibias pd nbias vdd vss                    crosh_bias
 
 .ends crosh_th
