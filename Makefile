@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC_RC := sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing budget sim layout extracted views plots curves test check crossings switch-record offset300 clean
+.PHONY: all tables sizing budget sim layout extracted views plots curves test check crossings switch-record offset300 sleep-sine128 clean
 
 all: sizing budget
 
@@ -125,6 +125,10 @@ crossings: layout extracted
 switch-record: layout extracted
 	$(SIGNOFF) run crossings/switch.toml; status=$$?; \
 	cp build/signoff/switch/spec/values.csv build/switch_record.csv; exit $$status
+
+sleep-sine128: layout extracted
+	$(SIGNOFF) run crossings/sleep_sine128.toml; status=$$?; \
+	cp build/signoff/sleep_sine128/spec/table.md build/sleep_sine128_table.md; exit $$status
 
 offset300: layout extracted
 	$(SIGNOFF) sim signoff/crosh.toml offset --corner tt --samples 300 | tee build/offset300.txt
