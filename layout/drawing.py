@@ -160,6 +160,18 @@ class Layout:
         (x0, y0), (x1, y1) = self.cells[name].bounding_box()
         return x1 - x0, y1 - y0
 
+    def cluster(self, name):
+        """Sub-cell at the top's origin for devices that belong together, such as a block of logic."""
+        cell = self.library.new_cell(f"{self.top.name}_{name}")
+        self.top.add(gdstk.Reference(cell))
+        return cell
+
+    def place_in(self, cluster, name, x, y, mirror=False):
+        """Device placed in a cluster, with its shapes in the top cell's coordinates."""
+        origin = (snap(x), snap(y))
+        cluster.add(gdstk.Reference(self.cells[name], origin, rotation=math.pi if mirror else 0, x_reflection=mirror))
+        return self.shapes(name, *origin, mirror)
+
     def stripe(self, x0, y0, x1, y1, implant="psdm"):
         """Tap stripe, p+ to vss unless implant is nsdm (an n-well tie, whose well the caller draws), with
         contacts kept clear of the ends so that crossing stripes merge cleanly."""
