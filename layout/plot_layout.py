@@ -26,7 +26,8 @@ LAYERS = [
 # group label by block and part, parts of one label outlined together
 GROUPS = {
     "crosh_core": {"pair": "M1, M2", "tail": "tails", "shunt": "R_S", "sink": "R_T", "load": "R_L",
-                   "hold": "C_H", "band": "C_BW"},
+                   "hold": "C_H", "band": "C_BW", "foot": "foot switches",
+                   "sequencer": "sleep sequencer"},
     "crosh_bias": {"diode": "diode", "switch": "power-down", "off": "power-down", "pd_n": "power-down",
                    "pd_p": "power-down", "rd": "R_D"},
     "crosh_bootsw": {"switch": "p-well", "follow": "p-well", "track": "p-well", "release": "p-well",

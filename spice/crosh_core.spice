@@ -88,7 +88,7 @@ xrt_n  tn  fn   vss  sky130_fd_pr__res_high_po  w=2.85 l=42.64
 
 * Foot switches under R_T, open in sleep. W = 20 um gives R_on near 32 ohm at
 * ss_cold, under 1 % of R_T, so the tail headroom and the mirror ratio move by
-* under 1 %. Four fingers of 5 um keep the device short beside R_T.
+* under 1 %. Eight 2.5 um fingers fit the 3.8 um gap beside R_T.
 xmf_p  fp  foot  vss  vss  sky130_fd_pr__nfet_01v8  w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmf_n  fn  foot  vss  vss  sky130_fd_pr__nfet_01v8  w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
