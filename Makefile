@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC_RC := sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing budget sim layout extracted views plots curves test check crossings switch-record offset300 sleep-sine128 clean
+.PHONY: all tables sizing budget sim layout extracted views plots curves test check crossings switch-record offset300 sleep-sine128 power-curve clean
 
 all: sizing budget
 
@@ -104,6 +104,14 @@ curves: layout extracted
 	$(SIGNOFF) sim signoff/crosh.toml model --corner ff
 	cp $(MODEL_RUN)/ff/model.json build/curves/ff.json
 	$(PYTHON) -m crosh.model curves build/curves/tt.json build/curves/ff.json --out doc
+
+# power against sample rate at tt from the power model's bench, titled with
+# the commit that it ran on
+POWER_RUN := build/signoff/crosh.sim.sleep_model/spec/sleep_model/tt
+power-curve: layout extracted
+	$(SIGNOFF) sim signoff/crosh.toml sleep_model --corner tt
+	$(PYTHON) -m crosh.power curve $(POWER_RUN)/power.json --out doc/power_sample_rate.png \
+		--run "commit $$(git rev-parse --short HEAD)"
 
 test:
 	$(PYTHON) -m pytest -q tests
