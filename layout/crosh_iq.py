@@ -244,6 +244,16 @@ def build(macro, schematic):
         for y in (stripe, -stripe):
             macro.via(core_x + offset, y, 1, 4)
 
+    # sleep: a metal 4 trunk from core to core outside the left nbias shield,
+    # and out along the axis to the right edge under the nbias lines
+    ends = [cores[suffix].port("sleep") for suffix in "iq"]
+    sleep_x = ends[0][1]
+    macro.wire(4, sleep_x, ends[0][2], sleep_x, ends[1][2], width=SIGNAL)
+    for _, x, y in ends:
+        macro.via(x, y, 3, 4)
+    macro.via(sleep_x, 0.0, 3, 4)
+    edge_pin(macro, "sleep", 0.0, sleep_x, right)
+
     # supplies: clock generator straight to the pins, bias to the right rings
     vdd_x, vss_x = rings
     _, x, vdd_y = clkgen.port("vdd")

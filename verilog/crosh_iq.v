@@ -16,6 +16,7 @@ module crosh_iq (
     output wire voutn_q,
     input  wire clk,
     input  wire pd,
+    input  wire sleep,
     input  wire ibias
 `ifdef USE_POWER_PINS
    ,inout  wire vdd,
