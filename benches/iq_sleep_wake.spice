@@ -5,7 +5,7 @@ CROSH I/Q sleep wake bench
 .include $ROOT/spice/crosh_iq.spice
 
 * T_wake, from sleep falling to the hold edge (CROSH track-and-hold datasheet,
-* section 10): the pair's worst corner sets it
+* section 9): the pair's worst corner sets it
 .param t_wake = 600n
 
 * supplies, one bias current for each copy

@@ -33,6 +33,7 @@ set kinds {
     ibias {input analog}
     clk   {input clock}
     pd    {input signal}
+    sleep {input signal}
     vdd   {inout power}
     vss   {inout ground}
 }

@@ -91,7 +91,7 @@ Every leaf block is drawn by its own script in layout/, which reads every size f
 | crosh_th | signoff/crosh_th.toml | 30,393 um2 | 102.9 by 295.3 um | th_pedestal, at most 2 mV | 0.60, 0.54, 0.69 mV | SIGNOFF PASS |
 | crosh_iq | signoff/crosh_iq.toml | 56,155 um2 | 141.7 by 396.4 um | iq_top_skew, at most 10 ps | 3.6e-5, 6.7e-5, 1.9e-5 ps | SIGNOFF PASS |
 
-Every block has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS. The planted layout faults are caught by LVS after the clean match in the same run: pair_drain_crossed in the core and bootsw_deep_well_missing in the switch (the deep n-well left out, so the p-well merges with the substrate and the bodies of the seven NMOS on the boosted net land on vss). Each macro also passes the sign-off's lef check on its LEF abstract. The leaves of crosh_th sum to 19,238 um2 and those of crosh_iq to 34,476 um2. The macros' wiring was drawn to a budget on the nets that carry the matching, and `make extracted` prints it from the extracted netlist (datasheet section 7.1): each hold node gets 3.5 to 6.8 fF of wiring, p and n within 0.83 fF, with no coupling from a clock or an output, and the I and Q clock routes are the same length. No planted layout slip of a macro other than iq_q_far_clock is caught by a simulated row (datasheet section 9). The area is each configuration's CELL.area_um2. The drawn blocks and macros are shown below, each device or leaf outlined in the colour of its group (drawn by `make plots` through layout/plot_layout.py).
+Every block has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS. The planted layout faults are caught by LVS after the clean match in the same run: pair_drain_crossed in the core and bootsw_deep_well_missing in the switch (the deep n-well left out, so the p-well merges with the substrate and the bodies of the seven NMOS on the boosted net land on vss). Each macro also passes the sign-off's lef check on its LEF abstract. The leaves of crosh_th sum to 19,238 um2 and those of crosh_iq to 34,476 um2. The macros' wiring was drawn to a budget on the nets that carry the matching, and `make extracted` prints it from the extracted netlist (datasheet section 7.1): each hold node gets 3.5 to 6.8 fF of wiring, p and n within 0.83 fF, with no coupling from a clock or an output, and the I and Q clock routes are the same length. No planted layout slip of a macro other than iq_q_far_clock is caught by a simulated row (datasheet section 10). The area is each configuration's CELL.area_um2. The drawn blocks and macros are shown below, each device or leaf outlined in the colour of its group (drawn by `make plots` through layout/plot_layout.py).
 
 ![Drawn core](doc/crosh_core_layout.png)
 
@@ -180,4 +180,4 @@ The LEF is CLASS BLOCK, with every pin on metal 3 (signals) or metal 4 (vdd, vss
 
 signoff/pending lists what is still open. Only the switch's gate-lead row stands there, which three designs missed and which stays printed as unmet with its best figure and its three records. The differential pedestal that the gate-lead row guards is met with more than 55 % margin at every corner and crossing.
 
-Outside the specification, the macros carry one planted layout fault caught by a simulated row, iq_q_far_clock. No second slip in a macro was found that a simulated row catches, because no hold line runs near a clock line in either floorplan (datasheet section 9).
+Outside the specification, the macros carry one planted layout fault caught by a simulated row, iq_q_far_clock. No second slip in a macro was found that a simulated row catches, because no hold line runs near a clock line in either floorplan (datasheet section 10).
