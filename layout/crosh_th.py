@@ -24,6 +24,9 @@ VIN_GAP   = 3.2    # switch row to the clock generator
 BIAS_GAP  = 5.0    # bias block to the core
 LOW       = 2.9    # pd and ibias under the core's edge
 JOG       = 1.4    # nbias under the core's edge
+SLEEP_LOW = 2.1    # sleep under the nbias jog, clear of pd
+SLEEP_PIN = 1.1    # sleep line and pin under the core's edge
+SLEEP_X   = 1.5    # sleep rises clear of the nbias riser on the axis
 PIN       = 1.0    # signal pin width
 PIN_STEP  = 6.0    # vdd pin to vss pin
 OUT_Y     = 70.0   # outputs leave at mid-height of the core's output lines
@@ -207,6 +210,17 @@ def main(argv=None):
     top.wire(2, pd_x, pd_y, in_x + 0.65, pd_y)
     top.via(in_x + 0.65, pd_y, 2, 3)
     top.wire(3, in_x, pd_y, in_x + 0.65, pd_y, width=0.5)
+
+    # sleep drops on metal 3 under the nbias jog, crosses it once, and rises
+    # past the axis so that its run to the pin keeps 1.4 um from pd
+    _, x, y = core.port("sleep")
+    drop_y = core.box[1] - SLEEP_LOW
+    sleep_y = core.box[1] - SLEEP_PIN
+    top.wire(3, x, y, x, drop_y)
+    top.wire(3, x, drop_y, SLEEP_X, drop_y)
+    top.wire(3, SLEEP_X, drop_y, SLEEP_X, sleep_y)
+    top.wire(3, SLEEP_X, sleep_y, inner[2] - 1.0, sleep_y)
+    top.pin("sleep", 3, inner[2] - 1.0, sleep_y - PIN / 2, outer[2], sleep_y + PIN / 2)
 
     # ------------------------------------------------------------------------------
     # Signal pins

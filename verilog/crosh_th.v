@@ -12,6 +12,7 @@ module crosh_th (
     output wire voutn,
     input  wire clk,
     input  wire pd,
+    input  wire sleep,
     input  wire ibias
 `ifdef USE_POWER_PINS
    ,inout  wire vdd,
