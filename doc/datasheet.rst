@@ -27,6 +27,7 @@ The block diagram is given below.
     vinn --[crosh_bootsw]--+-- holdn -------------------------+
     clk, pd ----[crosh_clkgen]----> trk, hld to both switches
     ibias, pd --[crosh_bias]------> nbias to both tails
+    sleep ------[crosh_core]------> foot switches under R_T, tail gates off nbias
 
 The top cell crosh_th contains four blocks, which are listed below.
 
@@ -48,7 +49,9 @@ The top cell crosh_th contains four blocks, which are listed below.
    * - crosh_core
      - Hold capacitors (2 pF a side), nfet_01v8_lvt pair (28/1 um a side),
        R_S 50 kohm (eight 1.41 um strips), tails of fourteen nfet_01v8 units over R_T 5 kohm a side,
-       loads R_L 28.6 kohm, C_BW 1.54 pF differential.
+       loads R_L 28.6 kohm, C_BW 1.54 pF differential. A foot switch under
+       each R_T, an lvt switch between nbias and the tails' gates, and the
+       static-gate sequencer of sleep.
    * - crosh_bias
      - Diode unit over R_D = 14 R_T at 1 uA, power-down switch between the
        diode's gate and nbias, pull-down on nbias.
@@ -79,6 +82,10 @@ The ports of crosh_th are given below.
    * - pd
      - input
      - Power-down, active high (section 6)
+   * - sleep
+     - input
+     - Sleep, active high: the buffer's tails off between reads, bias and
+       clock running (section 9)
    * - ibias
      - input
      - Bias current, 1 uA into the pin
@@ -872,7 +879,14 @@ with a dummy at each end, and R_S on the axis between the sources, with the
 source lines beside it and R_T beyond them. The
 twenty R_L strips are interleaved between dummy strips, and the eight C_H units
 are placed A B B A over B A A B. C_BW is split into two crossed halves so that
-both outputs carry the same bottom-plate parasitic.
+both outputs carry the same bottom-plate parasitic. The sleep devices were
+added in the same outline with every port in place. Each foot switch, eight
+fingers of 2.5 um, sits beside the upper head of its R_T in the 3.8 um between
+C_BW and the band's tie stripe, the two mirrored about the axis, with its
+sources straight up on that stripe. The sequencer and the isolation switch
+sit in one NMOS row and one PMOS row between the two R_T strips under R_S,
+and vdd reaches their n-well tap on metal 2 from the head of R_L. sleep enters
+on metal 3 at the bottom edge, 3.4 um left of nbias.
 
 crosh_bootsw has three wells. A deep n-well on vdd holds the isolated p-well of
 the seven NMOS on the boosted net, whose p-taps are tied to the bottom plate.
@@ -961,7 +975,7 @@ The nets that carry the matching were drawn to the budget below. Each figure
 is the capacitance that the macro's wiring adds to the net, taken from the
 extracted netlist that is signed off less what the leaves hold on the same
 nets by themselves (layout/wiring.py, run by ``make extracted``, on the tree of
-commit 8723f8c).
+commit 6f974c9, with the sleep route drawn).
 
 .. list-table::
    :header-rows: 1
@@ -974,11 +988,11 @@ commit 8723f8c).
    * - Wiring of holdp, holdn
      - under 10 fF each
      - 3.51, 4.34 fF
-     - 6.54, 6.75 fF
+     - 6.54, 6.74 fF
    * - p less n wiring of a channel
      - within 1 fF
      - 0.83 fF
-     - 0.20 fF
+     - 0.19 fF
    * - Coupling of a hold node from trk, hld or clk
      - under 0.05 fF each
      - 0 fF
@@ -989,8 +1003,8 @@ commit 8723f8c).
      - 0 fF
    * - Wiring of nbias
      - –
-     - 1.65 fF
-     - 11.58 fF
+     - 1.74 fF
+     - 11.41 fF
    * - Coupling of nbias from a clock or an output
      - none
      - 0 fF
@@ -1057,6 +1071,12 @@ reach 8 um into the macro, under the rings.
      - met3
      - right
      - 74.88 um
+     - signal
+   * - sleep
+     - input
+     - met3
+     - right
+     - 76.68 um
      - signal
    * - ibias
      - input
@@ -1150,6 +1170,12 @@ The pins of crosh_iq are given below, in the same form. Signal pins reach
      - right
      - 228.12 um
      - signal
+   * - sleep
+     - input
+     - met3
+     - right
+     - 198.21 um
+     - signal, on the axis, both channels
    * - ibias
      - input
      - met3
@@ -1200,7 +1226,8 @@ crosh_iq holds the I and the Q channel of the receiver's two baseband ADCs.
 It contains one crosh_clkgen, one crosh_bias, four crosh_bootsw and two
 crosh_core. The one clock generator drives all four switches, so both channels
 sample at the same instant, and the one bias block sets the 56 tail units of
-both cores from a single 1 uA bench current. Both channels share pd. crosh_th
+both cores from a single 1 uA bench current. Both channels share pd and
+sleep. crosh_th
 stays the single channel, and every row of section 4 is held on it.
 
 8.1 Floorplan
@@ -1224,7 +1251,7 @@ the n switch nearer the axis. The outline is 141.7 by 396.4 um.
      +102.8  |   +--------+   |                     |       |
       +33.9  |                +------ nbias --------+       |
              |   +--------+     +-----------------+         |
-          0  |   | clkgen |     |    crosh_bias   | <-- ibias, pd
+          0  |   | clkgen |     |    crosh_bias   | <-- ibias, pd, sleep
              |   +--------+     +-----------------+         |
       -33.9  |                +------ nbias --------+       |
      -102.8  |   +--------+   |                     |       |
@@ -1245,6 +1272,11 @@ Each switch's tap leaves the trunk on metal 2 (hld) or over the hld trunk on
 metal 3 (trk). The capacitance that Magic leaves on each resistor body is
 moved onto the two ends of its resistor in the netlist that is signed off
 (section 7.1).
+
+sleep enters on metal 3 along the axis from the right edge, and a metal 4 line
+at x = 89.0 crosses the bias block (which has no metal 4) to both cores' sleep
+pins, 1.5 um clear of the nbias shield. It couples to no hold, clock or output
+net.
 
 .. list-table::
    :header-rows: 1
@@ -1288,7 +1320,7 @@ The ports of crosh_iq are given below.
    * - voutp_i, voutn_i, voutp_q, voutn_q
      - output
      - As voutp and voutn of crosh_th, 150 fF ADC load each
-   * - clk, pd, ibias
+   * - clk, pd, sleep, ibias
      - input
      - As crosh_th, one of each for the pair
    * - vdd, vss

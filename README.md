@@ -13,6 +13,7 @@ CROSH is a fully differential track-and-hold for the I/Q baseband ADCs of a low-
  vinn --[crosh_bootsw]--+-- holdn -------------------------+
  clk, pd ----[crosh_clkgen]----> trk, hld to both switches
  ibias, pd --[crosh_bias]------> nbias to both tails
+ sleep ------[crosh_core]------> foot switches under R_T, tail gates off nbias
 ```
 
 The pair crosh_iq holds two channels on one clock generator and one bias block, as below.
@@ -31,7 +32,7 @@ The four leaf cells are hand-written SPICE subcircuits in spice/, one block a fi
 |---|---|---|
 | crosh_clkgen | yes | Input gating, cross-coupled NOR pair with delay chains, drivers of trk and hld. pd forces hold. |
 | crosh_bootsw | yes | Bootstrapped nfet_01v8 switch (W 5 um), 13 by 13 um MIM boost capacitor (about 340 fF), devices on the boosted net in an isolated p-well tied to the bottom plate. A release NMOS with a kicked gate pulls the gate net onto the plate at the hold edge, before the plate is cleared, so the opening does not depend on vin. The signed-off netlist is Magic's extraction with the kit's p-well junction added. |
-| crosh_core | yes | Hold capacitors (2 pF each, four MIM units a side), nfet_01v8_lvt pair (28/1 um, two halves a side), R_S 50 kohm as eight 1.41 um strips for I/Q gain matching, tails of fourteen nfet_01v8 units over R_T 5 kohm, loads R_L 28.6 kohm, C_BW 1.54 pF. Every resistor is a chain of res_high_po strips at a kit width. |
+| crosh_core | yes | Hold capacitors (2 pF each, four MIM units a side), nfet_01v8_lvt pair (28/1 um, two halves a side), R_S 50 kohm as eight 1.41 um strips for I/Q gain matching, tails of fourteen nfet_01v8 units over R_T 5 kohm, loads R_L 28.6 kohm, C_BW 1.54 pF. Every resistor is a chain of res_high_po strips at a kit width. For sleep, a foot switch under each R_T, an nfet_01v8_lvt switch that takes the tails' gates off nbias while asleep, and a static-gate sequencer that opens the gate switch before the feet and closes it after them. |
 | crosh_bias | yes | Diode unit over R_D = 14 R_T at the 1 uA bench current, pd switch between the diode's gate and nbias with a pull-down on nbias. |
 | crosh_th | yes, macro | The single channel: one of each leaf cell but two switches, mirrored above the core's hold array. |
 | crosh_iq | yes, macro | The I/Q pair: one clock generator, one bias block, four switches and two cores, Q mirroring I about the axis that holds the clock generator and the bias block (datasheet section 8). |
@@ -133,7 +134,7 @@ The project needs ngspice, the SKY130 kit under $PDK_ROOT (sky130A, with libs.te
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason, which is the state of this release.
 
-Other targets are `make curves` (the model's curves of section 2.1, from model bench runs at tt and ff), `make plots` (the spectrum, step response and noise density at tt from the last `signoff run`, and the layout plots), `make crossings`, `make switch-record` and `make offset300` (the records of section 2.2, outside CI), `make layout` (writes the six GDS files under build/gds/, which needs Magic and gdstk), `make extracted` (Magic's extraction of every block and macro, the signed-off netlists of the switch and the macros with the kit's p-well junction added, and each macro's wiring figures in build/extracted/crosh_th.wiring and crosh_iq.wiring), `make views` (the macros' LEF abstracts, section 4.1), `make tables` (regenerates the gm/ID and switch tables in crosh/sizing/tables), `make sizing` (prints the operating points that the tables predict) and `make budget` (prints the error budget at tt and ss_hot).
+Other targets are `make curves` (the model's curves of section 2.1, from model bench runs at tt and ff), `make plots` (the spectrum, step response and noise density at tt from the last `signoff run`, and the layout plots), `make crossings`, `make switch-record` and `make offset300` (the records of section 2.2, outside CI), `make sleep-sine128` (the 128-point sleep sine of section 2.5, outside CI), `make power-curve` (the power model's bench at tt and doc/power_sample_rate.png), `make layout` (writes the six GDS files under build/gds/, which needs Magic and gdstk), `make extracted` (Magic's extraction of every block and macro, the signed-off netlists of the switch and the macros with the kit's p-well junction added, and each macro's wiring figures in build/extracted/crosh_th.wiring and crosh_iq.wiring), `make views` (the macros' LEF abstracts, section 4.1), `make tables` (regenerates the gm/ID and switch tables in crosh/sizing/tables), `make sizing` (prints the operating points that the tables predict) and `make budget` (prints the error budget at tt and ss_hot).
 
 ## 4. Ports
 
@@ -145,10 +146,11 @@ The top cell crosh_th has the following ports.
 | voutp, voutn | output | Held value, gain near 0.88, common mode near vdd - 0.4 V, 150 fF ADC load each |
 | clk | input | 1 MHz. High is track, and the falling edge is the hold edge. |
 | pd | input | High powers down: switches open, tails off, outputs pulled to vdd |
+| sleep | input | High turns the buffer's tails off between reads, with the bias and the clock running, so that power follows the sample rate (section 2.5). It must fall at least T_wake = 600 ns before the hold edge and may rise 400 ns after it, once the ADC has read. |
 | ibias | input | 1 uA into the pin from the bench. The pin stays at the diode's voltage in power-down. |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
-The pair crosh_iq has one input and one output pair a channel (vinp_i, vinn_i, vinp_q, vinn_q, voutp_i, voutn_i, voutp_q, voutn_q), each as on crosh_th, and one clk, pd, ibias, vdd and vss for both channels.
+The pair crosh_iq has one input and one output pair a channel (vinp_i, vinn_i, vinp_q, vinn_q, voutp_i, voutn_i, voutp_q, voutn_q), each as on crosh_th, and one clk, pd, sleep, ibias, vdd and vss for both channels.
 
 ### 4.1 Views
 
@@ -169,11 +171,11 @@ The LEF is CLASS BLOCK, with every pin on metal 3 (signals) or metal 4 (vdd, vss
 | spice/ | The four leaf cells, the single channel crosh_th and the pair crosh_iq |
 | layout/ | One layout script a block or macro, their shared module (drawing.py), the device generator script, the extraction steps (junctions.py for the p-well junction, bodies.py for the pair's trunk capacitance), the wiring report (wiring.py), the LEF writer (views.tcl) and the layout plot |
 | verilog/ | The macros' Verilog stubs |
-| benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power), block benches (clock, switch, pedestal, powerdown) the pair's benches (iq_sine, iq_skew, iq_match, iq_power, iq_powerdown) and the drawn blocks' own benches (core, bootsw_ron, bias_tail, clkgen_gap) |
-| crosh/ | FFT (spectrum.py), error budget (budget.py), error model (model.py), the pair's image rejection and mismatch figures (iq.py), plots (plots.py), corner runner (kit.py), sizing scripts and tables (sizing/) |
+| benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power), block benches (clock, switch, pedestal, powerdown), the pair's benches (iq_sine, iq_skew, iq_match, iq_power, iq_powerdown), the sleep benches (sleep_wake, iq_sleep_wake, sleep_sine, sleep_power, sleep_current, and iq_sleep_current and sleep_sine128, which the power model and the 128-point target run) and the drawn blocks' own benches (core, bootsw_ron, bias_tail, clkgen_gap) |
+| crosh/ | FFT (spectrum.py), error budget (budget.py), error model (model.py), power model against sample rate (power.py), the pair's image rejection and mismatch figures (iq.py), plots (plots.py), corner runner (kit.py), sizing scripts and tables (sizing/) |
 | signoff/ | The configuration of the whole circuit, one of each drawn block and macro, the copy of the locked limits and the pending list |
-| crossings/ | The configurations of the crossings and of the switch record, run outside CI, and the record's table printer |
-| tests/ | Tests of the FFT, the budget, the model, the image rejection, the plot readers, the extraction steps and the wiring report, test inputs in tests/cases, planted faults in tests/faults |
+| crossings/ | The configurations of the crossings, of the switch record and of the 128-point sleep sine, run outside CI, and the record's table printer |
+| tests/ | Tests of the FFT, the budget, the model, the power model, the image rejection, the plot readers, the extraction steps and the wiring report, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | Datasheet, design review, crossings and offset records, notes on design failures, plots |
 
 ## 6. Open items
