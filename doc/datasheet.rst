@@ -13,7 +13,9 @@ open-loop source-degenerated nfet_01v8_lvt pair buffers the held value, and
 its linearity comes from the local gm*R loop of the pair and R_S, so the cell
 has no feedback amplifier. The cell draws 52.7 uW at tt (section 4). The
 pair crosh_iq holds the receiver's I and Q channels on one bias block and one
-clock generator, and draws 103.3 uW (section 8).
+clock generator, and draws 103.3 uW (section 8). Below 1 MS/s a sleep pin
+turns the buffer off between reads, so the power follows the sample rate
+(section 9).
 
 The block diagram is given below.
 
@@ -182,6 +184,83 @@ figures of signoff/crosh.toml "configured", because every listed cell takes
 its extracted netlist. The other bench figures of section 4.3 are from the CI
 run of commit 7c0ad67, before the macros were drawn, when the leaf blocks
 were extracted and the wires between them were estimates.
+
+The sleep devices (section 9) were added to the core and the macros after
+that run. ``signoff run signoff/crosh.toml`` on the tree of commit 6f974c9,
+with every bench on the redrawn macros and sleep held low in every earlier
+bench, met every row that the run of commit 8723f8c met, and caught every
+fault. Its worst figures are given below beside those of the tables that
+follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - 8723f8c
+     - 6f974c9
+     - Worst corner
+   * - sfdr
+     - 66.2 dB
+     - 66.1 dB
+     - ff
+   * - sfdr_typical
+     - 72.6 dB
+     - 72.3 dB
+     - tt
+   * - settling
+     - 0.34 mV
+     - 0.34 mV
+     - ss_hot
+   * - noise
+     - 152.9 uV
+     - 152.5 uV
+     - ss_hot
+   * - droop
+     - 0.007 mV
+     - 0.007 mV
+     - ff, 85 C
+   * - offset sigma
+     - 1.93 mV
+     - 2.35 mV
+     - tt
+   * - power
+     - 52.5 uW
+     - 52.3 uW
+     - tt
+   * - model_agreement
+     - 0.07 dB
+     - 0.07 dB
+     - tt
+   * - model_spur_error
+     - -85.8 dBc
+     - -85.2 dBc
+     - ss_cold
+   * - switch_gate_lead (unmet)
+     - -987 mV
+     - -987 mV
+     - ff
+   * - iq_sfdr
+     - 66.2 dB
+     - 66.1 dB
+     - ff
+   * - iq_power
+     - 103.1 uW
+     - 102.6 uW
+     - tt
+   * - iq_gain_mismatch
+     - 0.176 %
+     - 0.188 %
+     - tt
+   * - iq_crosstalk
+     - -114.3 dBc
+     - -109.9 dBc
+     - tt
+
+The offset sigma and the crosstalk move because the flat extraction numbers
+the devices anew with the sleep devices added, so the fixed seeds fall on
+other devices. The clock gaps, the switch rows and the ibias margin read the
+same to three figures, and both power-down wake rows stay under 0.002 mV.
 
 4.1 Specification rows
 ----------------------
@@ -1465,7 +1544,8 @@ which crosh/iq.py computes (g = 1 with phi = 0 is refused, because the image
 is then zero). The spread over the 30 samples in the CI run of commit
 7c0ad67, before the pair was drawn, is given below. On the drawn macro the
 sign-off run of commit 8723f8c read a gain mismatch sigma of 0.176 % and a
-worst crosstalk of -114.3 dBc.
+worst crosstalk of -114.3 dBc, and the run of commit 6f974c9, with the sleep
+devices, 0.188 % and -109.9 dBc.
 
 .. list-table::
    :header-rows: 1
@@ -1505,7 +1585,8 @@ worst crosstalk of -114.3 dBc.
 At three sigma of the gain mismatch (g = 1.00508) and the largest skew of the
 skew row (0.315 ps at ss_hot), the IRR was 51.9 dB in that run, so the image
 sits near -52 dBc. On the drawn macro (g = 1.00527, skew 6.7e-5 ps) it is
-51.6 dB. The gain mismatch sets it: with g = 1 the same skew alone gives
+51.6 dB, and 51.0 dB in the run of commit 6f974c9 with the sleep devices
+(g = 1.00565). The gain mismatch sets it: with g = 1 the same skew alone gives
 126 dB, and three sigma of the mismatch run's skew (17.7 ps) gives 91 dB. The
 gain follows the R_S and R_L strip matching, which is why R_S is eight
 1.41 um strips (292 um2), whose own mismatch is about 0.12 % a channel.
@@ -1617,8 +1698,288 @@ outlines of section 7.1, two crosh_th taking 30,393 um2 each. The other
 figures of this table are from the CI run of commit 7c0ad67, before the
 macros were drawn.
 
-9. What was not verified
-========================
+9. Sleep
+========
+
+Below 1 MS/s the ADC reads the held value for only a short window in each
+sample period, so the buffer's tails need not run between reads. sleep high
+opens a foot switch under each R_T, and the tails and the pair carry no
+current while the bias block and the clock generator stay up. Both outputs
+then rise to vdd through R_L. When sleep falls, the output common mode returns
+in a few ns and the differential output settles toward the held value with the
+buffer's own time constant (R_L times 2 C_BW plus the load, about 90 ns at tt
+and 127 ns at ss_hot). The hold edge and the read 400 ns later then proceed as
+at 1 MS/s. Power follows the duty cycle of the awake window. crosh_iq has one
+sleep pin for both channels.
+
+9.1 Circuit
+-----------
+
+A plain foot switch would hand the tails' gate charge back to nbias at each
+sleep and take it again at each wake, about 0.2 pC a core. nbias is refilled
+only by the 1 uA reference, so the held output of the pair would still be
+millivolts off at the read. Each core therefore takes its 28 tail gates (net
+ng) off nbias while asleep. The devices added to crosh_core are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Device
+     - Size
+     - Purpose
+   * - xmf_p, xmf_n
+     - nfet_01v8, W 20 um, L 0.15 um
+     - Foot switch under each R_T. R_on is near 32 ohm at ss_cold, under 1 %
+       of R_T, so the tail headroom and the mirror ratio move by under 1 %.
+   * - xmi
+     - nfet_01v8_lvt, W 1 um, L 0.15 um
+     - Gate isolation between nbias and ng, 28 kohm at ss_cold with nbias at
+       0.8 V
+   * - xd1, xd2
+     - inverters, L 1 um
+     - sleep_d, a delayed copy of sleep
+   * - xfa, xfb
+     - NAND, W 1 um
+     - foot = not (sleep and sleep_d), to the two foot switches
+   * - xia, xib
+     - NOR
+     - iso = not (sleep or sleep_d), to xmi
+
+foot opens late and closes early, and iso opens early and closes late, so ng
+is always isolated before the feet open and reconnected after they close. ng
+keeps its charge while asleep and returns to its own voltage when the sources
+come down, so the wake takes no charge from nbias. Every gate is static, and
+the sequencer draws current only at the sleep edges.
+
+9.2 Timing
+----------
+
+The timing that the ADC must keep is given below. T_wake was chosen on the
+pair at its worst corner. On the schematics at ss_hot the pair's wake error
+was 1.40 mV at 200 ns, 0.61 mV at 300 ns and 0.049 mV at 600 ns (the bench
+below with T_wake changed, run once each), so T_wake is 600 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Parameter
+     - Value
+     - Note
+   * - T_wake, sleep falling to the hold edge
+     - at least 600 ns
+     - sleep falls in track
+   * - Hold edge to sleep rising
+     - at least 400 ns
+     - after the ADC's read; the benches use 500 ns
+   * - Awake window at 250 kS/s
+     - 1.1 us of 4 us
+     - T_wake + 400 ns + 100 ns for the read
+
+A sleep edge in hold before the read spoils that sample, because the outputs
+move toward vdd at once (149 to 166 mV off in the sleep wake bench, whose
+sleep rises 100 ns after a hold edge). The next track phase re-acquires, so
+the next sample is clean, as the row sleep_misplaced_next shows. sleep falling
+in hold, at least T_wake ahead of the next hold edge, is normal use. pd keeps
+its meaning and its rows (section 6), which are run with sleep low.
+
+9.3 Rows
+--------
+
+Each sleep wake bench simulates the top twice in one deck, one copy always
+awake, with 0.4 V differential at the input and the clock at 1 MS/s. After six
+awake cycles sleep rises in hold, and 3 us later it falls T_wake before a hold
+edge. The row compares the two copies 400 ns after that edge. The sleep sine,
+power and current benches run the clock at 250 kHz with sleep high from
+500 ns after each hold edge to T_wake before the next one (the current bench
+keeps it high). The figures are from ``signoff run signoff/crosh.toml`` on the
+tree of commit 6f974c9, every bench on the drawn macros extracted. The typical
+value is the one at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 12 12 12 14
+
+   * - Row
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Worst corner
+   * - sleep_wake_error, crosh_th
+     - ≤ 1 mV
+     - 0.0004 mV
+     - 0.0081 mV
+     - 0.077 mV
+     - ss_hot
+   * - sleep_misplaced_next, crosh_th
+     - ≤ 1 mV
+     - 0.0004 mV
+     - 0.0074 mV
+     - 0.065 mV
+     - ss_hot
+   * - iq_sleep_wake_error, worse channel
+     - ≤ 1 mV
+     - 0.0007 mV
+     - 0.0086 mV
+     - 0.079 mV
+     - ss_hot
+   * - sleep_sfdr, 32 points at 250 kS/s
+     - ≥ 48 dB
+     - –
+     - 72.35 dB
+     - –
+     - tt only
+   * - sleep_power at 250 kS/s
+     - ≤ 25 uW
+     - –
+     - 15.86 uW
+     - –
+     - tt only
+   * - sleep_current, clock at 250 kHz
+     - ≤ 3 uA
+     - –
+     - 1.168 uA
+     - –
+     - tt only
+   * - sleep_model_error at 250 kS/s
+     - ≤ 5 %
+     - –
+     - 1.25 %
+     - –
+     - tt only
+
+The wake figures at each corner are given below, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff
+   * - crosh_th, wake error
+     - 0.0081 mV
+     - 0.077 mV
+     - 0.048 mV
+     - 0.0004 mV
+   * - crosh_th, sample after a misplaced edge
+     - 0.0074 mV
+     - 0.065 mV
+     - 0.042 mV
+     - 0.0004 mV
+   * - crosh_th, sample with the misplaced edge
+     - 159.6 mV
+     - 149.0 mV
+     - 156.2 mV
+     - 166.2 mV
+   * - crosh_iq, wake error, I and Q
+     - 0.0086, 0.0086 mV
+     - 0.079, 0.079 mV
+     - 0.046, 0.046 mV
+     - 0.0006, 0.0007 mV
+
+The sleep current is 1 uA into ibias and 0.168 uA from vdd, which the power
+model takes as the clock generator's and the switches' switching at 250 kHz. With sleep lengthened to 15 us,
+the sleep of a 62.5 kS/s sample period, crosh_th's wake error read 0.078 mV
+at ss_hot (a copy of the bench run once on the tree of commit 12f3bb2), so ng
+does not leak measurably over a sleep that long.
+
+The 128-point sleep sine at 250 kS/s simulates 524 us and runs outside CI
+(``make sleep-sine128``, crossings/sleep_sine128.toml). On the tree of commit
+6f974c9 it read an SFDR of 72.35 dB at tt, with the third harmonic largest,
+and took 555 s. The planted fault iso_gate_on_vdd ties xmi's gate to vdd in
+the schematic and the layout, so the tail gates stay on nbias through the
+sleep. It is caught by iq_sleep_wake_error at 1.24, 2.80 and 2.31 mV at tt,
+ss_hot and ss_cold, with 0.49 mV at ff, in the same run.
+
+9.4 Power against sample rate
+-----------------------------
+
+crosh/power.py gives the supply power at a sample rate f as
+
+  P(f) = vdd (I_ref + I_sb f / f_sb + I_buf min(1, (T_wake + 500 ns) f)),
+
+where I_ref is the 1 uA into ibias, I_sb the supply current asleep from the
+sleep current bench with the clock at f_sb = 250 kHz, and I_buf the supply
+current of the power bench at 1 MS/s less the clock's share I_sb (1 MHz /
+f_sb). The clock's share is taken to scale with the rate, and the buffer's
+current with the awake window. The same terms for the pair come from the pair
+power bench and a pair sleep current deck (benches/iq_sleep_current.spice,
+run by the model only). The model's bench (sleep_model) runs these decks and
+the sleep power bench at tt and prints the model's error at 250 kS/s, which
+the row sleep_model_error holds within 5 %. Its inputs and results in the
+run of commit 6f974c9 are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Input
+     - crosh_th
+     - crosh_iq
+   * - Supply current awake at 1 MS/s
+     - 28.06 uA
+     - 56.02 uA
+   * - Supply current asleep, clock at 250 kHz
+     - 0.168 uA
+     - 0.312 uA
+   * - Current into ibias
+     - 1 uA
+     - 1 uA
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 22 22 22
+
+   * - Sample rate
+     - Duty
+     - crosh_th
+     - crosh_iq
+     - crosh_iq always awake
+   * - 1 MS/s
+     - 1
+     - 52.31 uW
+     - 102.63 uW
+     - 102.63 uW
+   * - 500 kS/s
+     - 0.55
+     - 29.52 uW
+     - 57.15 uW
+     - 101.51 uW
+   * - 250 kS/s
+     - 0.275
+     - 15.66 uW
+     - 29.47 uW
+     - 100.95 uW
+   * - 125 kS/s
+     - 0.1375
+     - 8.73 uW
+     - 15.64 uW
+     - 100.67 uW
+   * - 62.5 kS/s
+     - 0.069
+     - 5.26 uW
+     - 8.72 uW
+     - 100.53 uW
+
+The sleep power bench read 15.86 uW at 250 kS/s against the model's
+15.66 uW. The model leaves out the charge drawn at each sleep, when the
+outputs and the tails' sources rise (about 0.5 pC a channel each period).
+The power at rates other than 250 kS/s and 1 MS/s is the model's alone.
+
+.. figure:: power_sample_rate.png
+
+   Supply power against sample rate at tt, one channel and the pair, with
+   sleep between reads and always awake (doc/power_sample_rate.png, drawn by
+   ``python3 -m crosh.power curve`` from the model bench's power.json of the
+   run of commit 6f974c9).
+
+10. What was not verified
+=========================
 
 The following was not verified, for the reasons given.
 
@@ -1670,6 +2031,14 @@ The following was not verified, for the reasons given.
   because the flat extraction numbers the devices anew, so the fixed seeds
   fall on other devices.
 * Antenna and density rules were not run on the drawn blocks.
+* The sleep benches were not run at the crossings, and the sleep sine, power
+  and current benches run at tt only. The power at sample rates other than
+  1 MS/s and 250 kS/s is the model's alone.
+* pd and sleep high together, and a sleep edge while pd is high, were not
+  simulated.
+* The sleep benches sleep for 3 us (2.9 us in the 250 kS/s benches). A 15 us
+  sleep was run once at ss_hot on crosh_th (section 9.3), and not on the
+  pair.
 * The clock generator's own row loads it with the switch's schematic, not its
   extraction, because its configuration lists that block alone. The
   whole-circuit clock bench loads it with the extracted switches.

@@ -1,6 +1,6 @@
 # CROSH
 
-CROSH is a fully differential track-and-hold for the I/Q baseband ADCs of a low-power sub-GHz IoT receiver, in SKY130 at 1.8 V. It holds a 0.4 Vpp differential signal at 1 MS/s. In place of an op-amp flip-around hold, each side samples onto a 2 pF MIM capacitor through a bootstrapped NMOS switch, and an open-loop source-degenerated nfet_01v8_lvt pair buffers the held value into the ADC. The pair's linearity comes from its local gm*R loop, so the buffer needs no feedback amplifier, and the whole cell draws about 52 uW. Both the single channel crosh_th and the pair are drawn as macros with LEF and Verilog views. crosh_iq pairs an I and a Q channel on one bias block and one clock generator for the receiver's two ADCs, and draws about 103 uW.
+CROSH is a fully differential track-and-hold for the I/Q baseband ADCs of a low-power sub-GHz IoT receiver, in SKY130 at 1.8 V. It holds a 0.4 Vpp differential signal at 1 MS/s. In place of an op-amp flip-around hold, each side samples onto a 2 pF MIM capacitor through a bootstrapped NMOS switch, and an open-loop source-degenerated nfet_01v8_lvt pair buffers the held value into the ADC. The pair's linearity comes from its local gm*R loop, so the buffer needs no feedback amplifier, and the whole cell draws about 52 uW. Both the single channel crosh_th and the pair are drawn as macros with LEF and Verilog views. crosh_iq pairs an I and a Q channel on one bias block and one clock generator for the receiver's two ADCs, and draws about 103 uW. Below 1 MS/s a sleep pin turns the buffer off between the ADC's reads, so that the power follows the sample rate, about 16 uW a channel at 250 kS/s.
 
 ## 1. Block diagram
 
@@ -41,22 +41,22 @@ The four leaf cells are hand-written SPICE subcircuits in spice/, one block a fi
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its minimum, typical and maximum over the corners, its source and its run, and the main curves.
 
-The table below gives the figures of `make check` on the tree of commit 8723f8c (the all-macro sign-off run). Every transistor figure is from ngspice at the four locked corners. The whole-circuit rows simulate the drawn crosh_th macro as Magic extracts it, flat and for capacitance only, with the kit's p-well junction added at both switches, and the block rows simulate their leaf blocks extracted the same way. The worst corner is named.
+The table below gives the figures of `signoff run signoff/crosh.toml` on the tree of commit 6f974c9, with the sleep devices drawn and sleep held low in every bench but the sleep benches. Every transistor figure is from ngspice at the four locked corners. The whole-circuit rows simulate the drawn crosh_th macro as Magic extracts it, flat and for capacitance only, with the kit's p-well junction added at both switches, and the block rows simulate their leaf blocks extracted the same way. The worst corner is named.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
-| SFDR, 0.4 Vpp differential near Nyquist | at least 48 dB | 66.2 dB | ff | met |
-| SFDR at the typical corner | at least 48 dB | 72.6 dB | tt | met |
+| SFDR, 0.4 Vpp differential near Nyquist | at least 48 dB | 66.1 dB | ff | met |
+| SFDR at the typical corner | at least 48 dB | 72.3 dB | tt | met |
 | Settling error 400 ns after the hold edge | at most 1 mV | 0.34 mV | ss_hot | met |
-| Input-referred noise, .noise plus 2kT/C (estimate) | at most 200 uV | 152.9 uV | ss_hot | met |
+| Input-referred noise, .noise plus 2kT/C (estimate) | at most 200 uV | 152.5 uV | ss_hot | met |
 | Hold droop over 1 us, ff at 85 C | at most 0.5 mV | 0.007 mV | ff, 85 C | met |
-| Offset sigma, 30 fixed-seed samples | at most 4 mV | 1.93 mV | tt | met |
-| Power at 1 MS/s | at most 60 uW | 52.5 uW | tt | met |
-| Model against transistors on SFDR | at most 3 dB | 0.07 dB (model 72.64, transistors 72.57 dB) | tt | met |
-| SFDR stretch goal | at least 56 dB | 66.2 dB | ff | met (stretch) |
+| Offset sigma, 30 fixed-seed samples | at most 4 mV | 2.35 mV | tt | met |
+| Power at 1 MS/s | at most 60 uW | 52.3 uW | tt | met |
+| Model against transistors on SFDR | at most 3 dB | 0.07 dB (model 72.38, transistors 72.30 dB) | tt | met |
+| SFDR stretch goal | at least 56 dB | 66.1 dB | ff | met (stretch) |
 | SNDR of the error model with noise | at least 52 dB | 59.4 dB | tt | met (stretch) |
-| SFDR of the error model | at least 48 dB | 72.6 dB | tt | met |
-| Largest spur, model less transistors | at most -70 dBc | -85.8 dBc | ss_cold | met |
+| SFDR of the error model | at least 48 dB | 72.4 dB | tt | met |
+| Largest spur, model less transistors | at most -70 dBc | -85.2 dBc | ss_cold | met |
 | Non-overlap gap, both switches as load | at least 0.5 ns | 0.94 ns | ff | met |
 | Larger non-overlap gap | at most 3 ns | 2.17 ns | ss_hot | met |
 | Switch on-resistance, full-scale range | at most 300 ohm | 248 ohm | ss_hot | met |
@@ -64,15 +64,15 @@ The table below gives the figures of `make check` on the tree of commit 8723f8c 
 | Differential pedestal at full scale, 500 ohm source | at most 2 mV | 0.69 mV | ff | met |
 | Gate below vin + V_T before the plate moves 10 mV | at least 0 mV | -987 mV | ff | unmet, out of reach after three designs (best -716 mV at ss_cold in this run) |
 | ibias pin margin in power-down | at least 0 mV | 778 mV | ss_hot | met |
-| Fourth held sample after pd falls | at most 1 mV | 0.00004 mV | ff | met |
+| Fourth held sample after pd falls | at most 1 mV | 0.00012 mV | ff | met |
 
-The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SFDR at ss_hot reads 99.1 dB, because the switch's and the buffer's third-order terms nearly cancel there. The sine bench runs at reltol 1e-6. The offset sigma fell from 2.33 mV to 1.93 mV when the macro was drawn, because the flat extraction numbers the devices anew, so the fixed seeds fall on other devices. The run took 1,674 s while `make crossings` ran beside it on the same 8 cores. The output spectrum at tt is shown below (doc/sine_spectrum_tt.png, drawn by crosh/plots.py from the held record of the same run).
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SFDR at ss_hot reads 95.7 dB, because the switch's and the buffer's third-order terms nearly cancel there. The sine bench runs at reltol 1e-6. The offset sigma reads 2.35 mV against 1.93 mV before the sleep devices were added, because the flat extraction numbers the devices anew, so the fixed seeds fall on other devices. The run took 1,153 s while the 128-point sleep sine ran beside it on the same 8 cores. The output spectrum at tt is shown below (doc/sine_spectrum_tt.png, drawn by crosh/plots.py from the held record of the all-macro run of commit 8723f8c, before the sleep devices).
 
 ![Held output spectrum at tt](doc/sine_spectrum_tt.png)
 
 ### 2.1 Error model
 
-crosh/model.py is the model bench of signoff/crosh.toml. At the run's corner it simulates the switch's held value at DC levels across twice full scale, the buffer's DC transfer with a balun on the hold nodes, the buffer's .noise density and hold capacitance, and the output time constant, through the same models and netlist as every other bench. It fits each transfer to a polynomial, composes the switch and the buffer with their signs, and reads SFDR and THD of a noiseless 4096-point record with crosh/spectrum.py. SNDR is read from the same record with 2kT/C and buffer noise added from a seeded generator. It then runs the sine bench's deck at the same corner and prints the difference of the two SFDR figures and of the two largest spurs. The model bench runs at every locked corner in CI. The model takes crosh_th from the sign-off netlist, so its transistor sine runs on the extracted macro. In the run above the model read 72.64, 99.08, 69.26 and 66.21 dB at tt, ss_hot, ss_cold and ff, against 72.57, 99.12, 70.65 and 66.23 dB on the transistors. The largest spurs differ by -114.4, -145.4, -85.8 and -119.7 dBc of the fundamental. The buffer sets the SFDR at tt, ss_cold and ff, and the switch's held value is linear to -110 dBc or better. The model's SFDR is held to its own row at tt, because a circuit slip moves the model and the transistors together. The planted fault bias_diode_wide (a bias diode ten times too wide, with the bias block and the single-channel macro rebuilt from the patch) drops it to 43.2 dB in the same run. `make curves` draws SFDR and SNDR against level and frequency at tt and ff from the model (doc/model_sfdr_level.png, doc/model_sfdr_frequency.png). The plots in doc/ were drawn by `python3 -m crosh.model curves` from the model.json files of the tt and ff model runs of the CI run of commit 7c0ad67, before the macros were drawn.
+crosh/model.py is the model bench of signoff/crosh.toml. At the run's corner it simulates the switch's held value at DC levels across twice full scale, the buffer's DC transfer with a balun on the hold nodes, the buffer's .noise density and hold capacitance, and the output time constant, through the same models and netlist as every other bench. It fits each transfer to a polynomial, composes the switch and the buffer with their signs, and reads SFDR and THD of a noiseless 4096-point record with crosh/spectrum.py. SNDR is read from the same record with 2kT/C and buffer noise added from a seeded generator. It then runs the sine bench's deck at the same corner and prints the difference of the two SFDR figures and of the two largest spurs. The model bench runs at every locked corner in CI. The model takes crosh_th from the sign-off netlist, so its transistor sine runs on the extracted macro. In the run above the model read 72.38, 100.00, 69.55 and 66.09 dB at tt, ss_hot, ss_cold and ff, against 72.30, 95.68, 71.12 and 66.11 dB on the transistors. The largest spurs differ by -113.7, -103.8, -85.2 and -120.0 dBc of the fundamental. The buffer sets the SFDR at tt, ss_cold and ff, and the switch's held value is linear to -110 dBc or better. The model's SFDR is held to its own row at tt, because a circuit slip moves the model and the transistors together. The planted fault bias_diode_wide (a bias diode ten times too wide, with the bias block and the single-channel macro rebuilt from the patch) drops it to 43.2 dB in the same run. `make curves` draws SFDR and SNDR against level and frequency at tt and ff from the model (doc/model_sfdr_level.png, doc/model_sfdr_frequency.png). The plots in doc/ were drawn by `python3 -m crosh.model curves` from the model.json files of the tt and ff model runs of the CI run of commit 7c0ad67, before the macros were drawn.
 
 ### 2.2 Crossings and mismatch
 
@@ -80,17 +80,17 @@ Each block's shortest bench and the pair's sine, skew and power-down benches wer
 
 ### 2.3 Drawn blocks
 
-Every leaf block is drawn by its own script in layout/, which reads every size from the block's netlist in spice/ and places devices from the kit's own generators (layout/crosh_devices.tcl, run in Magic by `make layout`). The two macros are drawn by layout/crosh_th.py and layout/crosh_iq.py, which place the leaves' own cells by reference, draw each net between them as a few explicit segments, ring the macro with vss and vdd on metal 4 and put every port as a pin on the outline. The layer table, the via stacks, the schematic reader, the generator call and the macro placement are shared in layout/drawing.py. No router or placer is used. Each block and macro is signed off alone by its own configuration of kind analog at tt, ss_hot and ff. The figures of those runs in the same sign-off run are given below.
+Every leaf block is drawn by its own script in layout/, which reads every size from the block's netlist in spice/ and places devices from the kit's own generators (layout/crosh_devices.tcl, run in Magic by `make layout`). The two macros are drawn by layout/crosh_th.py and layout/crosh_iq.py, which place the leaves' own cells by reference, draw each net between them as a few explicit segments, ring the macro with vss and vdd on metal 4 and put every port as a pin on the outline. The layer table, the via stacks, the schematic reader, the generator call and the macro placement are shared in layout/drawing.py. No router or placer is used. Each block and macro is signed off alone by its own configuration of kind analog at tt, ss_hot and ff. The figures of those runs in the all-macro run of commit 8723f8c are given below, except crosh_core's, which is from its own configuration's run on commit 5e812b6 with the sleep devices drawn, and crosh_iq's skew, from its run on commit e137a11 with the sleep route drawn. crosh_th's pedestal read the same on commit 644df96 with its sleep route.
 
 | Block | Configuration | Area | Outline | Own row, limit | Figure (tt, ss_hot, ff) | Verdict |
 |---|---|---|---|---|---|---|
-| crosh_core | signoff/crosh_core.toml | 12,901 um2 | 82.5 by 156.3 um | core_hd3, at most -56 dBc | -73.0, -82.3, -67.0 dBc | SIGNOFF PASS |
+| crosh_core | signoff/crosh_core.toml | 12,901 um2 | 82.5 by 156.3 um | core_hd3, at most -56 dBc | -72.8, -81.7, -66.9 dBc | SIGNOFF PASS |
 | crosh_bootsw | signoff/crosh_bootsw.toml | 1,168 um2 | 35.9 by 32.5 um | bootsw_ron, at most 300 ohm | 171, 245, 113 ohm | SIGNOFF PASS |
 | crosh_bias | signoff/crosh_bias.toml | 3,613 um2 | 56.6 by 63.8 um | bias_tail_error, at most 10 % | 1.6, 1.4, 2.0 % | SIGNOFF PASS |
 | crosh_clkgen | signoff/crosh_clkgen.toml | 387 um2 | 34.4 by 11.3 um | clkgen_gap, at least 0.5 ns | 1.36, 2.13, 0.91 ns | SIGNOFF PASS |
 | Sum of the four | | 18,070 um2 | | | | |
 | crosh_th | signoff/crosh_th.toml | 30,393 um2 | 102.9 by 295.3 um | th_pedestal, at most 2 mV | 0.60, 0.54, 0.69 mV | SIGNOFF PASS |
-| crosh_iq | signoff/crosh_iq.toml | 56,155 um2 | 141.7 by 396.4 um | iq_top_skew, at most 10 ps | 3.6e-5, 6.7e-5, 1.9e-5 ps | SIGNOFF PASS |
+| crosh_iq | signoff/crosh_iq.toml | 56,155 um2 | 141.7 by 396.4 um | iq_top_skew, at most 10 ps | 3.7e-5, 6.7e-5, 1.9e-5 ps | SIGNOFF PASS (8723f8c); the run on e137a11 failed only its fault, whose build needed crosh_th's sleep pin, drawn later |
 
 Every block has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS. The planted layout faults are caught by LVS after the clean match in the same run: pair_drain_crossed in the core and bootsw_deep_well_missing in the switch (the deep n-well left out, so the p-well merges with the substrate and the bodies of the seven NMOS on the boosted net land on vss). Each macro also passes the sign-off's lef check on its LEF abstract. The leaves of crosh_th sum to 19,238 um2 and those of crosh_iq to 34,476 um2. The macros' wiring was drawn to a budget on the nets that carry the matching, and `make extracted` prints it from the extracted netlist (datasheet section 7.1): each hold node gets 3.5 to 6.8 fF of wiring, p and n within 0.83 fF, with no coupling from a clock or an output, and the I and Q clock routes are the same length. No planted layout slip of a macro other than iq_q_far_clock is caught by a simulated row (datasheet section 10). The area is each configuration's CELL.area_um2. The drawn blocks and macros are shown below, each device or leaf outlined in the colour of its group (drawn by `make plots` through layout/plot_layout.py).
 
@@ -112,16 +112,34 @@ The pair's rows in signoff/crosh.toml are given below, from the same sign-off ru
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
-| SFDR of the worse channel, both in quadrature near Nyquist | at least 48 dB | 66.2 dB | ff | met |
+| SFDR of the worse channel, both in quadrature near Nyquist | at least 48 dB | 66.1 dB | ff | met |
 | I/Q hold-edge skew at the switch taps, magnitude | at most 10 ps | 0.00007 ps | ss_hot | met |
 | Non-overlap gap at the far switches | at least 0.5 ns | 1.01 ns | ff | met |
 | Larger non-overlap gap at the far switches | at most 3 ns | 2.31 ns | ss_cold | met |
-| Power of the pair at 1 MS/s | at most 120 uW | 103.1 uW | tt | met |
-| Fourth held sample after pd falls, nbias on both cores | at most 1 mV | 0.0014 mV | ss_cold | met |
-| I/Q gain mismatch, sigma of 30 samples | at most 0.3 % | 0.176 % | tt | met |
-| Idle Q channel at the tone of a full-scale I channel, every sample | at most -70 dBc | -114.3 dBc | tt | met |
+| Power of the pair at 1 MS/s | at most 120 uW | 102.6 uW | tt | met |
+| Fourth held sample after pd falls, nbias on both cores | at most 1 mV | 0.0018 mV | ss_cold | met |
+| I/Q gain mismatch, sigma of 30 samples | at most 0.3 % | 0.188 % | tt | met |
+| Idle Q channel at the tone of a full-scale I channel, every sample | at most -70 dBc | -109.9 dBc | tt | met |
 
-The pair's image rejection, IRR = 10 log[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)], is computed by crosh/iq.py. At three sigma of the gain mismatch and the largest skew of the skew row it is 51.6 dB, and the gain mismatch sets it. The planted layout fault iq_q_far_clock (the Q channel's trunk segments folded to four times their length, with the netlist to match) moves the skew to 10.3, 18.3, 11.8 and 5.5 ps at tt, ss_hot, ss_cold and ff, and is caught at three corners. The single channel's power row stays on crosh_th, because the pair draws about twice the power that the specification holds for one channel.
+The pair's image rejection, IRR = 10 log[(1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)], is computed by crosh/iq.py. At three sigma of the gain mismatch and the largest skew of the skew row it is 51.0 dB, and the gain mismatch sets it. The planted layout fault iq_q_far_clock (the Q channel's trunk segments folded to four times their length, with the netlist to match) moves the skew to 10.3, 18.1, 12.0 and 5.5 ps at tt, ss_hot, ss_cold and ff, and is caught at three corners. The single channel's power row stays on crosh_th, because the pair draws about twice the power that the specification holds for one channel.
+
+### 2.5 Sleep
+
+sleep high turns each core's tails off between the ADC's reads, with the bias block and the clock generator running, so that the power follows the sample rate. A foot switch under each R_T opens, and an nfet_01v8_lvt switch takes the 28 tail gates off nbias before the feet open and puts them back after they close, so the gates keep their charge while asleep and the wake takes none from nbias (design review TR-1). A static-gate sequencer in the core orders the two. sleep must fall at least T_wake = 600 ns before the hold edge and may rise 400 ns after it, once the ADC has read (datasheet section 9). The sleep rows of signoff/crosh.toml, from the same sign-off run on the drawn macros, are given below.
+
+| Row | Limit | Figure | Worst corner | Status |
+|---|---|---|---|---|
+| Held output after a 3 us sleep and a 600 ns wake, against the buffer always awake | at most 1 mV | 0.077 mV | ss_hot | met |
+| Sample after one whose sleep edge fell in hold before the read | at most 1 mV | 0.065 mV | ss_hot | met |
+| As the first row on the pair, worse channel | at most 1 mV | 0.079 mV | ss_hot | met |
+| SFDR of a 32-point coherent sine at 250 kS/s, asleep between reads | at least 48 dB | 72.35 dB | tt | met |
+| Supply power at 250 kS/s, asleep between reads | at most 25 uW | 15.86 uW | tt | met |
+| Supply and bias pin current asleep, clock at 250 kHz | at most 3 uA | 1.168 uA | tt | met |
+| Power model at 250 kS/s against the sleep power bench | at most 5 % | 1.25 % | tt | met |
+
+The power model (crosh/power.py) takes the awake current from the power bench, the standby current from the sleep current bench and the awake window from T_wake, and gives 52.3, 29.5, 15.7, 8.7 and 5.3 uW for one channel at 1 MS/s, 500, 250, 125 and 62.5 kS/s, and 102.6, 57.1, 29.5, 15.6 and 8.7 uW for the pair (doc/power_sample_rate.png). The 128-point sleep sine (`make sleep-sine128`, 524 us simulated, 555 s) read 72.35 dB at tt on the tree of commit 6f974c9 (design review TR-4). The planted fault iso_gate_on_vdd, the isolation switch's gate tied to vdd in the schematic and the layout, is caught by the pair's wake row at 1.24, 2.80 and 2.31 mV at tt, ss_hot and ss_cold.
+
+![Power against sample rate](doc/power_sample_rate.png)
 
 ## 3. Setup
 
