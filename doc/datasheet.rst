@@ -2034,8 +2034,10 @@ The following was not verified, for the reasons given.
 * The sleep benches were not run at the crossings, and the sleep sine, power
   and current benches run at tt only. The power at sample rates other than
   1 MS/s and 250 kS/s is the model's alone.
-* pd and sleep high together, and a sleep edge while pd is high, were not
-  simulated.
+* pd and sleep high together were simulated once, at tt, by a copy of the
+  power-down bench with sleep held high (tree of commit 7339046): the supply
+  current with pd high read 0.020 uA and the ibias margin 785.3 mV, as with
+  sleep low. A sleep edge while pd is high was not simulated.
 * The sleep benches sleep for 3 us (2.9 us in the 250 kS/s benches). A 15 us
   sleep was run once at ss_hot on crosh_th (section 9.3), and not on the
   pair.
