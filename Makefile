@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC_RC := sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sizing budget sim layout extracted views plots curves test check crossings switch-record offset300 sleep-sine128 power-curve clean
+.PHONY: all tables sizing budget sim layout extracted views integrate plots curves test check crossings switch-record offset300 sleep-sine128 power-curve clean
 
 all: sizing budget
 
@@ -83,10 +83,24 @@ views: $(TOPS:%=build/lef/%.lef)
 
 build/lef/%.lef: build/gds/%.gds spice/%.spice layout/views.tcl
 	mkdir -p build/lef
-	cd build/lef && CELL=$* GDS=../../$< SCHEMATIC=../../spice/$*.spice \
+	cd build/lef && CELL=$* GDS=../../$< SCHEMATIC=../../spice/$*.spice ABSTRACT=../../build/gds/$*.abstract \
 		magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(MAGIC_RC) ../../layout/views.tcl > $*.log 2>&1 \
 		|| { cat $*.log; exit 1; }
 	@test -s $@ || { echo "views: no $@"; exit 1; }
+
+# each macro placed, powered and routed by the stock flow, in two orientations
+FLOW_HOME ?= /opt/orfs/flow
+PLATFORM  := $(FLOW_HOME)/platforms/sky130hd
+ORIENTS   := R0 MY
+
+integrate: views
+	@for macro in $(TOPS); do for orient in $(ORIENTS); do \
+		folder=build/integrate/$$macro.$$orient; mkdir -p $$folder; \
+		PLATFORM=$(PLATFORM) MACRO=$$macro LEF=build/lef/$$macro.lef ORIENT=$$orient OUT=$$folder \
+			openroad -no_init -exit layout/integrate.tcl > $$folder/log 2>&1; status=$$?; \
+		grep "^integrate " $$folder/log; \
+		[ $$status -eq 0 ] || { echo "integrate: $$macro $$orient failed, see $$folder/log"; exit 1; }; \
+	done; done
 
 # spectrum, step and noise plots of the last sign-off run at tt, and the drawn blocks
 plots: layout
@@ -113,11 +127,12 @@ power-curve: layout extracted
 	$(PYTHON) -m crosh.power curve $(POWER_RUN)/power.json --out doc/power_sample_rate.png \
 		--run "commit $$(git rev-parse --short HEAD)"
 
-test:
+# the integration test reads the LEF abstracts
+test: views
 	$(PYTHON) -m pytest -q tests
 
 # sign-off fails the target on SIGNOFF FAIL or ERROR
-check: test sizing budget layout extracted views
+check: test sizing budget layout extracted views integrate
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config; status=$$?; \

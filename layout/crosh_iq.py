@@ -20,6 +20,7 @@ HLD_X  = 9.8     # hld trunk
 DROP_X = 11.0    # trk tap back down to metal 2
 LEAF_X = 12.2    # switches and clock generator
 JOG    = 1.5     # switch outline to the hold jogs, and the jogs to the core
+RISER  = 0.6     # core's vdd riser, left of the core's outline
 
 # rows
 AXIS_GAP = 2.0   # bias block to each core
@@ -66,11 +67,13 @@ def route_lengths(path):
 # Wiring
 # ------------------------------------------------------------------------------
 
-def strap(macro, x, y, ring_x):
-    """Leaf supply up to metal 5 and across to a ring."""
-    macro.via(x, y, 1, 5)
-    macro.wire(5, x, y, ring_x, y)
-    macro.via(ring_x, y, 4, 5)
+def strap(macro, x, y, ring_x, level):
+    """Leaf supply across to a ring: vdd on metal 4 onto the inner ring, vss on metal 3 under it and up
+    onto the outer one."""
+    macro.via(x, y, 1, level)
+    macro.wire(level, x, y, ring_x, y)
+    if level < 4:
+        macro.via(ring_x, y, level, 4)
 
 
 def edge_pin(macro, net, y, x_from, right):
@@ -86,7 +89,7 @@ def edge_pin(macro, net, y, x_from, right):
 # One channel, I above the axis and Q mirrored below
 # ------------------------------------------------------------------------------
 
-def channel(macro, sign, suffix, core_x, core_y, right, rings):
+def channel(macro, sign, suffix, core_x, core_y, right, top_y, rings):
     flip = sign < 0
     core = macro.put("crosh_core", core_x, sign * core_y, flip_y=flip)
     sheet = macro.cells["crosh_bootsw"].bounding_box()
@@ -115,6 +118,8 @@ def channel(macro, sign, suffix, core_x, core_y, right, rings):
         macro.wire(3, jog_x, y, jog_x, band, width=LINE)
         macro.wire(3, jog_x, band, end, band, width=LINE)
         macro.via(hold_x, band, 3, 4)
+        macro.keep_out(x, y, end, band)
+    macro.hold_array(core)
 
     # trunk segments: junction to the n switch, then on to the p switch
     lengths = {}
@@ -164,11 +169,18 @@ def channel(macro, sign, suffix, core_x, core_y, right, rings):
     vdd_x, vss_x = rings
     for switch in switches.values():
         _, x, y = switch.port("vdd")
-        strap(macro, x, y, vdd_x[0])
-        strap(macro, switch.box[0] + SWITCH_STRIPE, y + sign * 17.5, vss_x[0])
+        strap(macro, x, y, vdd_x[0], 4)
+        strap(macro, switch.box[0] + SWITCH_STRIPE, y + sign * 17.5, vss_x[0], 3)
+    # core vdd on metal 2 out to the core's edge and up past the hold lines to
+    # the ring's far side, because on metal 4 it would cross the hold lines
     _, x, y = core.port("vdd")
-    strap(macro, x, y, vdd_x[1])
-    strap(macro, core.box[2] - CORE_STRIPE, sign * (core_y + VSS_Y), vss_x[1])
+    riser_x = core.box[0] - RISER
+    far_y = sign * (top_y - RING - SPACE - RING / 2)
+    macro.via(x, y, 1, 2)
+    macro.wire(2, x, y, riser_x, y)
+    macro.wire(2, riser_x, y, riser_x, far_y)
+    macro.via(riser_x, far_y, 2, 4)
+    strap(macro, core.box[2] - CORE_STRIPE, sign * (core_y + VSS_Y), vss_x[1], 3)
     return core, lengths
 
 
@@ -195,7 +207,7 @@ def build(macro, schematic):
 
     cores, lengths = {}, {}
     for sign, suffix in ((1, "i"), (-1, "q")):
-        cores[suffix], drawn = channel(macro, sign, suffix, core_x, core_y, right, rings)
+        cores[suffix], drawn = channel(macro, sign, suffix, core_x, core_y, right, top, rings)
         lengths.update(drawn)
 
     # trunk junction: plain metal 2 across the axis, fed from the clock
@@ -256,29 +268,19 @@ def build(macro, schematic):
 
     # supplies: clock generator straight to the pins, bias to the right rings
     vdd_x, vss_x = rings
-    _, x, vdd_y = clkgen.port("vdd")
-    strap(macro, x, vdd_y, vdd_x[0])
-    _, x, vss_y = clkgen.port("vss")
-    strap(macro, x, vss_y, vss_x[0])
+    _, x, y = clkgen.port("vdd")
+    strap(macro, x, y, vdd_x[0], 4)
+    _, x, y = clkgen.port("vss")
+    strap(macro, x, y, vss_x[0], 3)
     _, x, y = bias.port("vdd")
-    strap(macro, x, y, vdd_x[1])
+    strap(macro, x, y, vdd_x[1], 4)
     _, x, y = bias.port("vss")
-    strap(macro, x + 20.0, y, vss_x[1])   # clear of the nbias shields
+    strap(macro, x + 20.0, y, vss_x[1], 3)   # clear of the nbias shields
 
-    # rings, vss open on the left for the vdd pin
+    # rings, vss outside vdd, each side a pin
     for index, net in enumerate(("vss", "vdd")):
         inset = index * (RING + SPACE)
-        x0, y0, x1, y1 = inset, -top + inset, right - inset, top - inset
-        macro.rect("met4", x0, y0, x1, y0 + RING)
-        macro.rect("met4", x0, y1 - RING, x1, y1)
-        macro.rect("met4", x1 - RING, y0, x1, y1)
-        if net == "vdd":
-            macro.rect("met4", x0, y0, x0 + RING, y1)
-            continue
-        macro.rect("met4", x0, y0, x0 + RING, vdd_y - 1.4)
-        macro.rect("met4", x0, vdd_y + 1.4, x0 + RING, y1)
-    macro.pin("vdd", 4, 0, vdd_y - 1.0, RING + SPACE + 0.5, vdd_y + 1.0)
-    macro.pin("vss", 4, 0, vss_y - 1.0, RING, vss_y + 1.0)
+        macro.supply_ring(net, (inset, -top + inset, right - inset, top - inset), RING)
 
     # drawn lengths against the netlist
     misses = [f"{name} drawn {length:.3f} um, netlist {schematic.get(name)}" for name, length in sorted(lengths.items())
@@ -293,6 +295,7 @@ def main(argv=None):
     macro = Macro(CELL, pathlib.Path(options.gds).parent, LEAVES)
     right, top, lengths = build(macro, route_lengths(options.schematic))
     macro.write(options.gds)
+    macro.write_abstract(pathlib.Path(options.gds).with_suffix(".abstract"))
     pathlib.Path(options.gds).with_suffix(".resistors").write_text("".join(
         f"{x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} {first} {second}\n"
         for (x0, y0, x1, y1), first, second in macro.resistors))

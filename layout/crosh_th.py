@@ -28,18 +28,8 @@ SLEEP_LOW = 2.1    # sleep under the nbias jog, clear of pd
 SLEEP_PIN = 1.1    # sleep line and pin under the core's edge
 SLEEP_X   = 1.5    # sleep rises clear of the nbias riser on the axis
 PIN       = 1.0    # signal pin width
-PIN_STEP  = 6.0    # vdd pin to vss pin
+RISER     = 6.0    # vdd riser to vss riser
 OUT_Y     = 70.0   # outputs leave at mid-height of the core's output lines
-
-
-def frame(top, box, gap=None):
-    """Metal 4 ring inside a box, its top side open over gap."""
-    x0, y0, x1, y1 = box
-    top.rect("met4", x0, y0, x0 + RING, y1)
-    top.rect("met4", x1 - RING, y0, x1, y1)
-    top.rect("met4", x0, y0, x1, y0 + RING)
-    for left, right in ((x0, gap[0]), (gap[1], x1)) if gap else ((x0, x1),):
-        top.rect("met4", left, y1 - RING, right, y1)
 
 
 def main(argv=None):
@@ -74,8 +64,8 @@ def main(argv=None):
     # ------------------------------------------------------------------------------
     # Rings
     # ------------------------------------------------------------------------------
-    # vss outermost, vdd inside it, and the vdd pin out through a gap in vss
-    # over the clock generator, whose supplies rise straight to their pins
+    # vss outermost and vdd inside it, each side a pin. The clock generator's
+    # supplies rise straight to the top sides.
     inner = (core.box[0] - SIDE, bias.box[1] - CLEAR, core.box[2] + SIDE, clkgen.box[3] + CLEAR)
     middle = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
     outer = (middle[0] - SPACE - RING, middle[1] - SPACE - RING, middle[2] + SPACE + RING, middle[3] + SPACE + RING)
@@ -84,11 +74,9 @@ def main(argv=None):
     vdd_top, vss_top, vss_bottom = inner[3] + RING / 2, outer[3] - RING / 2, outer[1] + RING / 2
 
     _, supply_x, supply_y = clkgen.port("vdd")
-    ground_x = supply_x + PIN_STEP
-    frame(top, middle)
-    frame(top, outer, (supply_x - RING / 2 - SPACE, supply_x + RING / 2 + SPACE))
-    top.pin("vdd", 4, supply_x - RING / 2, middle[3], supply_x + RING / 2, outer[3])
-    top.pin("vss", 4, ground_x - RING / 2, outer[3] - RING, ground_x + RING / 2, outer[3])
+    ground_x = supply_x + RISER
+    top.supply_ring("vdd", middle, RING)
+    top.supply_ring("vss", outer, RING)
 
     top.via(supply_x, supply_y, 1, 2)
     top.wire(2, supply_x, supply_y, supply_x, vdd_top)
@@ -143,6 +131,8 @@ def main(argv=None):
         top.wire(4, drop_x, hold_y, core_x, hold_y)
         top.wire(4, core_x, hold_y, core_x, core_top - 2.8)
         top.text(net, 4, (drop_x + core_x) / 2, hold_y)
+        top.keep_out(drop_x, y, core_x, core_top - 2.8)
+    top.hold_array(core)
 
     # ------------------------------------------------------------------------------
     # Clock tree
@@ -248,6 +238,7 @@ def main(argv=None):
         top.pin(net, 3, outer[2 * side], OUT_Y - PIN / 2, edge_x, OUT_Y + PIN / 2)
 
     top.write(options.gds)
+    top.write_abstract(pathlib.Path(options.gds).with_suffix(".abstract"))
     width, height = outer[2] - outer[0], outer[3] - outer[1]
     print(f"{CELL}: outline ({outer[0]:.3f}, {outer[1]:.3f}) to ({outer[2]:.3f}, {outer[3]:.3f}), "
           f"{width:.2f} by {height:.2f} um, {width * height:.0f} um2")

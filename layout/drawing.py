@@ -31,8 +31,9 @@ LAYER = {
 VIA  = {1: (0.15, 0.32, 0.37), 2: (0.20, 0.37, 0.50), 3: (0.20, 0.50, 0.50), 4: (0.80, 1.18, 1.60)}
 WIRE = {1: 0.32, 2: 0.32, 3: 0.40, 4: 0.60, 5: 1.60}
 
-STRIPE = 0.6   # substrate tie width
-GAP    = 0.8   # device outline to the next stripe
+STRIPE  = 0.6   # substrate tie width
+GAP     = 0.8   # device outline to the next stripe
+KEEPOUT = 1.6   # metal 5 keep-out beyond what it covers, a grid strap's width
 
 MAGIC_RC = "sky130A/libs.tech/magic/sky130A.magicrc"
 GENERATOR = pathlib.Path(__file__).with_name("crosh_devices.tcl")
@@ -214,14 +215,18 @@ class Placed:
 
     def __init__(self, cell, x, y, flip_x, flip_y):
         self.cell = cell.name
+        self.origin, self.flip = (x, y), (flip_x, flip_y)
+        self.box = self.outline(*cell.bounding_box())
+        self.ports = {label.text: (LEVEL[label.layer], *self.point(*label.origin)) for label in cell.labels}
 
-        def point(px, py):
-            return snap(x + (-px if flip_x else px)), snap(y + (-py if flip_y else py))
+    def point(self, px, py):
+        (x, y), (flip_x, flip_y) = self.origin, self.flip
+        return snap(x + (-px if flip_x else px)), snap(y + (-py if flip_y else py))
 
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        (ax, ay), (bx, by) = point(x0, y0), point(x1, y1)
-        self.box = (min(ax, bx), min(ay, by), max(ax, bx), max(ay, by))
-        self.ports = {label.text: (LEVEL[label.layer], *point(*label.origin)) for label in cell.labels}
+    def outline(self, low, high):
+        """A box of the leaf's own coordinates in the macro's."""
+        (ax, ay), (bx, by) = self.point(*low), self.point(*high)
+        return min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
 
     def port(self, net):
         """Metal level and position of a port label."""
@@ -238,11 +243,66 @@ class Macro(Layout):
         self.top = self.library.new_cell(name)
         self.cells = {}
         self.resistors = []
+        self.keepouts = []
+        self.ring_sides = []
+        self.inside = None
         for leaf in leaves:
             source = gdstk.read_gds(pathlib.Path(folder) / f"{leaf}.gds")
             for cell in source.cells:
                 self.library.add(cell)
             self.cells[leaf] = next(cell for cell in source.top_level() if cell.name == leaf)
+
+    def supply_ring(self, net, box, width):
+        """Metal 4 ring inside a box, each side a pin of net, so that a grid strap that crosses it can land."""
+        x0, y0, x1, y1 = box
+        for side in ((x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1),
+                     (x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1)):
+            self.pin(net, 4, *side)
+            self.ring_sides.append((net, tuple(snap(value) for value in side)))
+        inside = (snap(x0 + width), snap(y0 + width), snap(x1 - width), snap(y1 - width))
+        if self.inside is None or within(((inside[0], inside[1]), (inside[2], inside[3])), self.inside):
+            self.inside = inside
+
+    def keep_out(self, x0, y0, x1, y1, margin=KEEPOUT):
+        """Area that no metal 5 of the chip may cross, such as a hold line."""
+        self.keepouts.append((snap(min(x0, x1) - margin), snap(min(y0, y1) - margin),
+                              snap(max(x0, x1) + margin), snap(max(y0, y1) + margin)))
+
+    def hold_array(self, core):
+        """Keep-out over a placed core's hold capacitors and metal 5 hold lines, and over the metal 4 line
+        under each of its hold labels, which runs down to the pair's gates."""
+        cell = self.cells[core.cell]
+        boxes = [reference.bounding_box() for reference in cell.references if reference.cell.name.endswith("_hold")]
+        boxes += [polygon.bounding_box() for polygon in cell.get_polygons(layer=LAYER["met5"][0],
+                                                                          datatype=LAYER["met5"][1])]
+        lines = [max((polygon for polygon in cell.polygons
+                      if (polygon.layer, polygon.datatype) == LAYER["met4"] and polygon.contain(label.origin)),
+                     key=lambda polygon: polygon.area(), default=None)
+                 for label in cell.labels if label.text in ("holdp", "holdn")]
+        lines = [line.bounding_box() for line in lines if line is not None]
+        if not boxes or len(lines) != 2:
+            sys.exit(f"{self.top.name}: {core.cell} has no hold array or no hold lines")
+        low = (min(box[0][0] for box in boxes), min(box[0][1] for box in boxes))
+        high = (max(box[1][0] for box in boxes), max(box[1][1] for box in boxes))
+        for low_corner, high_corner in [(low, high)] + lines:
+            self.keep_out(*core.outline(low_corner, high_corner))
+
+    def write_abstract(self, path):
+        """Ring sides and obstructions for the LEF writer: metal 4 everywhere inside the rings, metal 5 over
+        the keep-outs alone. Stops if any drawn shape of the two layers lies outside them."""
+        obstruct = {"met4": [self.inside], "met5": self.keepouts}
+        allowed = {"met4": obstruct["met4"] + [side for _, side in self.ring_sides], "met5": self.keepouts}
+        for layer, boxes in allowed.items():
+            drawn = self.top.get_polygons(layer=LAYER[layer][0], datatype=LAYER[layer][1])
+            cover = [gdstk.rectangle(box[:2], box[2:]) for box in boxes]
+            loose = gdstk.boolean(drawn, cover, "not", precision=GRID / 10)
+            if loose:
+                sys.exit(f"{self.top.name}: {layer} outside its obstruction at " +
+                         ", ".join("({:.3f}, {:.3f})".format(*polygon.bounding_box()[0]) for polygon in loose[:5]))
+        lines = [f"ring {net} {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}" for net, (x0, y0, x1, y1) in self.ring_sides]
+        lines += [f"obstruct {layer} {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}"
+                  for layer, boxes in obstruct.items() for x0, y0, x1, y1 in boxes]
+        pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
     def put(self, leaf, x, y, flip_x=False, flip_y=False):
         """Places a leaf with its origin at (x, y), mirrored in x (left for right) or in y."""
@@ -282,6 +342,12 @@ class Macro(Layout):
         self.rect("met2_resistor", *box)
         self.resistors.append((tuple(snap(value) for value in box), first, second))
         return abs(x1 - x0) + abs(y1 - y0)
+
+
+def within(box, outer):
+    """A gdstk bounding box inside an (x0, y0, x1, y1) box."""
+    (x0, y0), (x1, y1) = box
+    return outer[0] <= x0 and x1 <= outer[2] and outer[1] <= y0 and y1 <= outer[3]
 
 
 def mos_pins(shapes):

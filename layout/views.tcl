@@ -2,8 +2,8 @@
 # views.tcl   LEF abstract of a drawn macro
 # ------------------------------------------------------------------------------
 
-# Run in the folder of the LEF, with CELL, GDS and SCHEMATIC set. Pins take the
-# schematic's port order, and everything else becomes obstruction.
+# Run in the folder of the LEF, with CELL, GDS, SCHEMATIC and ABSTRACT set. Pins
+# take the schematic's port order, and everything else becomes obstruction.
 
 # port order from the subcircuit line and its continuations
 set cell $env(CELL)
@@ -56,5 +56,60 @@ foreach port $ports {
     port $port class [lindex $kind 0]
     port $port use [lindex $kind 1]
 }
+# ring sides and obstructions from the layout script
+set handle [open $env(ABSTRACT)]
+set rings {}
+set obstructions [dict create]
+foreach line [split [string trim [read $handle]] "\n"] {
+    switch -- "[lindex $line 0] [llength $line]" {
+        "ring 6"     { lappend rings [lrange $line 2 5] }
+        "obstruct 6" { dict lappend obstructions [lindex $line 1] [lrange $line 2 5] }
+        default {
+            puts stderr "views: unparsed line '$line' in $env(ABSTRACT)"
+            exit 1
+        }
+    }
+}
+close $handle
+if {![llength $rings] || [lsort [dict keys $obstructions]] ne {met4 met5}} {
+    puts stderr "views: $env(ABSTRACT) lacks the rings or the met4 and met5 obstructions"
+    exit 1
+}
+
+# Under -hide a pin is the largest metal 4 rectangle around its text, so a via
+# onto a ring side would end the pin there. The vias under each side are
+# painted over as metal 4 in this copy alone, which the abstract does not keep.
+foreach side $rings {
+    box values {*}[lmap value $side { format %.3fum $value }]
+    erase v3
+    erase v4
+    paint m4
+}
 lef write $cell.lef -hide
+
+# Magic obstructs each layer over its whole extent less the pins. On metal 4
+# that leaves the ring sides as pins and the inside obstructed, and on metal 5
+# only the keep-outs are obstructed, so a chip's grid straps may cross the rest.
+set handle [open $cell.lef]
+set text [read $handle]
+close $handle
+set start [string first "\n  OBS\n" $text]
+if {$start < 0} {
+    puts stderr "views: no obstruction section in $cell.lef"
+    exit 1
+}
+set obstruction [string range $text $start end]
+dict for {layer boxes} $obstructions {
+    set rects ""
+    foreach box $boxes {
+        append rects [format "        RECT %.3f %.3f %.3f %.3f ;\n" {*}$box]
+    }
+    if {![regsub "(\n      LAYER $layer ;\n)(        RECT \[^\n\]*\n)+" $obstruction "\\1$rects" obstruction]} {
+        puts stderr "views: no $layer obstruction in $cell.lef"
+        exit 1
+    }
+}
+set handle [open $cell.lef w]
+puts -nonewline $handle "[string range $text 0 [expr {$start - 1}]]$obstruction"
+close $handle
 quit -noprompt
