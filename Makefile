@@ -107,7 +107,9 @@ plots: layout
 	$(PYTHON) -m crosh.plots spectrum build/signoff/crosh/spec/sine/tt/held.txt doc/sine_spectrum_tt.png --title "tt, crosh_th macro extracted"
 	$(PYTHON) -m crosh.plots step build/signoff/crosh/spec/step/tt/step.txt doc/step_response_tt.png --title "tt, crosh_th macro extracted"
 	$(PYTHON) -m crosh.plots noise build/signoff/crosh/spec/noise/tt/density.txt doc/noise_density_tt.png --title "tt, leaf blocks extracted"
-	for block in $(BLOCKS) $(TOPS); do $(PYTHON) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
+	for block in $(BLOCKS); do $(PYTHON) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
+	for macro in $(TOPS); do $(PYTHON) layout/plot_layout.py build/gds/$$macro.gds doc/$${macro}_layout.png \
+		--abstract build/gds/$$macro.abstract || exit 1; done
 
 # model curves at tt and at ff, the corner of the lowest transistor SFDR
 MODEL_RUN := build/signoff/crosh.sim.model/spec/model

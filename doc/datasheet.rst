@@ -1013,8 +1013,9 @@ crosh_th and crosh_iq are drawn as macros by layout/crosh_th.py and
 layout/crosh_iq.py. Each script places the leaves' own drawn cells by
 reference, draws every net between them as a few explicit segments, and joins
 the leaves' supplies into two rings on metal 4 at the macro's edge, vss outside
-vdd, each 3 um wide. The clock generator is fed from the supply pins by its own
-straps. Every port is a pin on the macro's outline. Magic extracts each macro
+vdd, each 3 um wide. The clock generator is fed from the rings by its own
+straps. Every signal port is a pin on the macro's outline, and every side of
+each ring is a pin of its supply. Magic extracts each macro
 flat, for capacitance only, and the netlist that every bench simulates adds the
 kit's p-well junction at each switch's bottom plate (layout/junctions.py). In
 crosh_iq the clock trunk is the kit's metal 2 resistor, and the capacitance
@@ -1166,15 +1167,15 @@ reach 8 um into the macro, under the rings.
    * - vdd
      - supply
      - met4
-     - top
-     - 71.28 um
-     - 3 um wide, through a gap in the vss ring
+     - every edge
+     - ring 4 to 7 um in
+     - every side of the vdd ring, 3 um wide
    * - vss
      - supply
      - met4
-     - top
-     - 77.28 um
-     - 3 um wide, on the vss ring
+     - every edge
+     - ring 0 to 3 um in
+     - every side of the vss ring, 3 um wide
 
 The pins of crosh_iq are given below, in the same form. Signal pins reach
 7.5 um into the macro.
@@ -1264,15 +1265,15 @@ The pins of crosh_iq are given below, in the same form. Signal pins reach
    * - vdd
      - supply
      - met4
-     - left
-     - 201.42 um
-     - 2 um wide, through a gap in the vss ring
+     - every edge
+     - ring 4 to 7 um in
+     - every side of the vdd ring, 3 um wide
    * - vss
      - supply
      - met4
-     - left
-     - 193.01 um
-     - 2 um wide, on the vss ring
+     - every edge
+     - ring 0 to 3 um in
+     - every side of the vss ring, 3 um wide
 
 7.3 Views
 ---------
@@ -1292,11 +1293,86 @@ obstruction.
 
 .. figure:: crosh_th_layout.png
 
-   Drawn crosh_th with each leaf outlined (doc/crosh_th_layout.png).
+   Drawn crosh_th with each leaf outlined and the metal 5 keep-outs hatched
+   (doc/crosh_th_layout.png).
 
 .. figure:: crosh_iq_layout.png
 
-   Drawn crosh_iq with each leaf outlined (doc/crosh_iq_layout.png).
+   Drawn crosh_iq with each leaf outlined and the metal 5 keep-outs hatched
+   (doc/crosh_iq_layout.png).
+
+7.4 Integration
+---------------
+
+Either macro is placed as a hard block by the kit's stock OpenROAD flow for
+sky130hd. The platform's power grid (pdn.tcl) draws metal 4 straps upright at
+a 27.14 um pitch and metal 5 straps across at a 27.2 um pitch, and joins each
+placed block through a macro grid that drops via4 from the metal 5 straps onto
+the block's metal 4 supply pins. Every side of each macro's two metal 4 rings
+is a pin (section 7.2), so every metal 5 strap that crosses the macro lands on
+the vss and vdd rings at both edges.
+
+pdn.tcl joins supply pins to its VDD and VSS nets by name only (^VDD$, VPWR,
+VGND and the like), and no pattern matches vdd or vss. The integrator must
+therefore add the two global connections below before sourcing it, or the
+macro joins no net and pdngen finds nothing to connect.
+
+::
+
+   add_global_connection -net VDD -inst_pattern {.*} -pin_pattern {^vdd$} -power
+   add_global_connection -net VSS -inst_pattern {.*} -pin_pattern {^vss$} -ground
+
+Metal 5 is drawn inside a macro only over the hold capacitors, where the core
+carries its hold lines. The abstract obstructs metal 5 only over keep-outs
+that cover each core's hold capacitors and metal 5 hold lines, each core's
+metal 4 hold verticals down to the pair's gates, and the macro's own hold
+routes from each switch to its core, each 1.6 um wider than what it covers
+(hatched in the layout plots). A chip strap is cut at a keep-out, so no supply
+strap crosses a hold line or a top plate, and the straps still cross the rest
+of the macro. The keep-outs cover 5,079 um2 of crosh_th and 10,261 um2 of
+crosh_iq. Metal 1 to metal 3 are obstructed over each layer's extent, and
+metal 4 over the whole inside of the inner ring. Signal pins are on metal 3 at
+the outline.
+
+``make integrate`` runs layout/integrate.tcl in OpenROAD on each macro in
+turn, at R0 and mirrored about the y axis (MY). The script reads the
+platform's technology and cell LEF and the macro's LEF, places the macro in
+the middle of a die 60 um larger on every side (rounded up to 10 um) with a
+die pin for each signal, adds the two connections above, sources the
+platform's pdn.tcl unmodified, and runs pdngen and check_power_grid on VDD and
+VSS. It then counts the macro's supply pins on their nets and the via4 cuts
+that land on each pin's metal 4, routes every signal pin to its die pin with
+the stock global and detailed router, and exits 1 on a failed step or on any
+figure out of place. A copy of the script without the two connections prints
+0 of 2 supply pins joined and fails (tests/test_integrate.py). The figures of
+``make integrate`` on the tree of commit 4fe0cac are given below, and are the
+same at R0 and MY.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - crosh_th
+     - crosh_iq
+   * - Die
+     - 230 by 420 um
+     - 270 by 520 um
+   * - Supply pins joined
+     - 2 of 2
+     - 2 of 2
+   * - Power-grid errors (pdngen and check_power_grid)
+     - 0
+     - 0
+   * - via4 cuts on vdd and on vss
+     - 20 and 22
+     - 28 and 28
+   * - Signal nets routed
+     - 8 of 8
+     - 12 of 12
+   * - Detailed router violations
+     - 0
+     - 0
 
 8. I/Q pair
 ===========
@@ -1378,8 +1454,12 @@ The hold lines run on metal 3 from each switch's output, past a jog beside
 the switch, across the core's load band to the core's hold verticals, with no
 shield under them (the pair's hold-line failure note). One nbias line on
 metal 4 runs from core to core over the bias block, between two vss lines.
-Both rings are on metal 4 with the vdd and vss pins on the left edge, and the
-clock generator is strapped straight to them.
+Both rings are on metal 4, and every side of each is a pin. Each leaf's vdd
+strap runs on metal 4 onto the inner vdd ring, and its vss strap on metal 3
+under that ring and up onto the outer vss ring. Each core's vdd leaves on
+metal 2 to a riser 0.6 um left of the core and lands on the vdd ring's far
+side, because on metal 4 it would cross the core's hold lines (the pair's
+supply-strap failure note).
 
 8.2 Pins
 --------

@@ -118,7 +118,8 @@ def channel(macro, sign, suffix, core_x, core_y, right, top_y, rings):
         macro.wire(3, jog_x, y, jog_x, band, width=LINE)
         macro.wire(3, jog_x, band, end, band, width=LINE)
         macro.via(hold_x, band, 3, 4)
-        macro.keep_out(x, y, end, band)
+        for segment in ((x, y, jog_x, y), (jog_x, y, jog_x, band), (jog_x, band, end, band)):
+            macro.keep_out(*segment)
     macro.hold_array(core)
 
     # trunk segments: junction to the n switch, then on to the p switch

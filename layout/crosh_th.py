@@ -131,7 +131,9 @@ def main(argv=None):
         top.wire(4, drop_x, hold_y, core_x, hold_y)
         top.wire(4, core_x, hold_y, core_x, core_top - 2.8)
         top.text(net, 4, (drop_x + core_x) / 2, hold_y)
-        top.keep_out(drop_x, y, core_x, core_top - 2.8)
+        for segment in ((x, y, drop_x, y), (drop_x, y, drop_x, hold_y), (drop_x, hold_y, core_x, hold_y),
+                        (core_x, hold_y, core_x, core_top - 2.8)):
+            top.keep_out(*segment)
     top.hold_array(core)
 
     # ------------------------------------------------------------------------------

@@ -47,6 +47,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot a drawn block or macro")
     parser.add_argument("gds")
     parser.add_argument("png")
+    parser.add_argument("--abstract", help="a macro's ring and obstruction list, whose metal 5 keep-outs are drawn")
     arguments = parser.parse_args(argv)
 
     top = gdstk.read_gds(arguments.gds).top_level()[0]
@@ -68,6 +69,17 @@ def main(argv=None):
             axes.add_patch(Rectangle((left, bottom), right - left, top_edge - bottom, fill=False, edgecolor=colour,
                                      linewidth=1.0, linestyle="--"))
         axes.plot([], [], color=colour, linestyle="--", linewidth=1.0, label=name)
+
+    # metal 5 keep-outs of a macro's abstract
+    if arguments.abstract:
+        keepouts = [[float(value) for value in line.split()[2:]] for line in open(arguments.abstract)
+                    if line.startswith("obstruct met5 ")]
+        if not keepouts:
+            sys.exit(f"no metal 5 keep-out in {arguments.abstract}")
+        for left, bottom, right, top_edge in keepouts:
+            axes.add_patch(Rectangle((left, bottom), right - left, top_edge - bottom, fill=False, edgecolor="black",
+                                     linewidth=0.6, hatch="////", alpha=0.6))
+        axes.add_patch(Rectangle((0, 0), 0, 0, fill=False, edgecolor="black", hatch="////", label="metal 5 keep-out"))
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
 
     axes.set_xlim(x0 - 2, x1 + 2)
