@@ -1055,7 +1055,7 @@ The nets that carry the matching were drawn to the budget below. Each figure
 is the capacitance that the macro's wiring adds to the net, taken from the
 extracted netlist that is signed off less what the leaves hold on the same
 nets by themselves (layout/wiring.py, run by ``make extracted``, on the tree of
-commit 6f974c9, with the sleep route drawn).
+commit 38d4449, with crosh_iq's supply straps off metal 5).
 
 .. list-table::
    :header-rows: 1
@@ -1068,11 +1068,11 @@ commit 6f974c9, with the sleep route drawn).
    * - Wiring of holdp, holdn
      - under 10 fF each
      - 3.51, 4.34 fF
-     - 6.54, 6.74 fF
+     - 6.39, 6.37 fF
    * - p less n wiring of a channel
      - within 1 fF
      - 0.83 fF
-     - 0.19 fF
+     - 0.02 fF
    * - Coupling of a hold node from trk, hld or clk
      - under 0.05 fF each
      - 0 fF
@@ -1084,7 +1084,7 @@ commit 6f974c9, with the sleep route drawn).
    * - Wiring of nbias
      - –
      - 1.74 fF
-     - 11.41 fF
+     - 11.39 fF
    * - Coupling of nbias from a clock or an output
      - none
      - 0 fF
@@ -1278,18 +1278,59 @@ The pins of crosh_iq are given below, in the same form. Signal pins reach
 7.3 Views
 ---------
 
-An integrator places a macro from three views, all built from the sources by
-make. The GDS is written by the macro's script (``make layout``,
-build/gds/crosh_th.gds and crosh_iq.gds, with the leaves' cells inside). The
-LEF abstract is written by Magic from that GDS (``make views``,
-build/lef/crosh_th.lef and crosh_iq.lef, through layout/views.tcl), with
-CLASS BLOCK, the pins above in the schematic's port order with their direction
-and use, and every other shape as obstruction. Neither file is committed. The
-Verilog stubs verilog/crosh_th.v and verilog/crosh_iq.v hold the ports in the
-same order, with vdd and vss under USE_POWER_PINS, and no behaviour. Each
-macro's configuration names its LEF, which the sign-off's lef check reads for
-its size, its pins on their own nets' metal and every shape under a pin or an
-obstruction.
+An integrator places a macro from the views below. The GDS and the LEF are
+built from the sources by make and are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - View
+     - Files
+     - Made by
+   * - GDS
+     - build/gds/crosh_th.gds, crosh_iq.gds, with the leaves' cells inside
+     - ``make layout``, the macro's script in layout/
+   * - LEF abstract
+     - build/lef/crosh_th.lef, crosh_iq.lef
+     - ``make views``, Magic through layout/views.tcl
+   * - Verilog stub
+     - verilog/crosh_th.v, crosh_iq.v
+     - written by hand
+   * - xschem symbol
+     - xschem/crosh_th.sym, crosh_iq.sym
+     - written by hand
+   * - SPICE
+     - spice/crosh_th.spice, crosh_iq.spice and the four leaves
+     - written by hand
+
+The LEF is CLASS BLOCK, with the pins of section 7.2 in the schematic's port
+order with their direction and use. Every side of both metal 4 rings is a pin
+(section 7.4). Metal 1 to metal 3 are obstructed over each layer's extent,
+metal 4 over the inside of the inner ring, and metal 5 over the hold
+keep-outs alone. Each macro's configuration names its LEF, which the
+sign-off's lef check reads for its size, its pins on their own nets' metal and
+every shape under a pin or an obstruction. The Verilog stubs hold the ports in
+the same order, with vdd and vss under USE_POWER_PINS, and no behaviour.
+
+The xschem symbols list the pins in the subcircuit's port order, inputs on
+the left, outputs on the right, vdd on top and vss below. Their format line is
+``@name @pinlist @symname``, so an instance netlists as a call of the
+subcircuit by name. Each symbol carries a spice_sym_def comment in place of a
+definition, because xschem would otherwise write an empty .subckt of the same
+name (the xschem empty-subcircuit failure note). The deck must therefore
+include the macro's netlist and its four leaves from spice/, and the kit's
+models with ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt``.
+xschem finds its own devices and the symbols through XSCHEM_LIBRARY_PATH,
+which must hold xschem's devices library and the xschem/ folder.
+xschem/crosh_th_tb.sch places crosh_th with a +0.1 V differential input at
+0.9 V common mode, 1 uA into ibias, the 1 MHz clock through 100 ohm and
+150 fF on each output. tests/test_xschem.py netlists it with xschem in batch
+mode, compares the instance's nets with the .subckt port list name by name,
+and runs the netlist in ngspice at tt. The held output read 88.0 mV 400 ns
+after the first hold edge (gain 0.880, held within 0.05 of 0.88), and copies
+of the symbol with vinp and vinn swapped, or with pd and sleep swapped, fail
+the port check.
 
 .. figure:: crosh_th_layout.png
 
@@ -1345,7 +1386,7 @@ that land on each pin's metal 4, routes every signal pin to its die pin with
 the stock global and detailed router, and exits 1 on a failed step or on any
 figure out of place. A copy of the script without the two connections prints
 0 of 2 supply pins joined and fails (tests/test_integrate.py). The figures of
-``make integrate`` on the tree of commit 4fe0cac are given below, and are the
+``make integrate`` on the tree of commit 38d4449 are given below, and are the
 same at R0 and MY.
 
 .. list-table::
@@ -2111,6 +2152,12 @@ The following was not verified, for the reasons given.
   because the flat extraction numbers the devices anew, so the fixed seeds
   fall on other devices.
 * Antenna and density rules were not run on the drawn blocks.
+* ``make integrate`` places each macro alone in its own die with no standard
+  cells and no other block, and checks that the stock grid reaches both
+  rings. The grid's IR drop, a chip strap's coupling to the macro and the
+  macro under a chip's own routing were not simulated or extracted.
+* The xschem testbench was run at tt only, and crosh_iq's symbol was
+  netlisted but not simulated.
 * The sleep benches were not run at the crossings, and the sleep sine, power
   and current benches run at tt only. The power at sample rates other than
   1 MS/s and 250 kS/s is the model's alone.

@@ -92,7 +92,7 @@ Every leaf block is drawn by its own script in layout/, which reads every size f
 | crosh_th | signoff/crosh_th.toml | 30,393 um2 | 102.9 by 295.3 um | th_pedestal, at most 2 mV | 0.60, 0.54, 0.69 mV | SIGNOFF PASS |
 | crosh_iq | signoff/crosh_iq.toml | 56,155 um2 | 141.7 by 396.4 um | iq_top_skew, at most 10 ps | 3.7e-5, 6.7e-5, 1.9e-5 ps | SIGNOFF PASS (8723f8c); the run on e137a11 failed only its fault, whose build needed crosh_th's sleep pin, drawn later |
 
-Every block has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS. The planted layout faults are caught by LVS after the clean match in the same run: pair_drain_crossed in the core and bootsw_deep_well_missing in the switch (the deep n-well left out, so the p-well merges with the substrate and the bodies of the seven NMOS on the boosted net land on vss). Each macro also passes the sign-off's lef check on its LEF abstract. The leaves of crosh_th sum to 19,238 um2 and those of crosh_iq to 34,476 um2. The macros' wiring was drawn to a budget on the nets that carry the matching, and `make extracted` prints it from the extracted netlist (datasheet section 7.1): each hold node gets 3.5 to 6.8 fF of wiring, p and n within 0.83 fF, with no coupling from a clock or an output, and the I and Q clock routes are the same length. No planted layout slip of a macro other than iq_q_far_clock is caught by a simulated row (datasheet section 10). The area is each configuration's CELL.area_um2. The drawn blocks and macros are shown below, each device or leaf outlined in the colour of its group (drawn by `make plots` through layout/plot_layout.py).
+Every block has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS. The planted layout faults are caught by LVS after the clean match in the same run: pair_drain_crossed in the core and bootsw_deep_well_missing in the switch (the deep n-well left out, so the p-well merges with the substrate and the bodies of the seven NMOS on the boosted net land on vss). Each macro also passes the sign-off's lef check on its LEF abstract. The leaves of crosh_th sum to 19,238 um2 and those of crosh_iq to 34,476 um2. The macros' wiring was drawn to a budget on the nets that carry the matching, and `make extracted` prints it from the extracted netlist (datasheet section 7.1): each hold node gets 3.5 to 6.4 fF of wiring, p and n within 0.83 fF, with no coupling from a clock or an output, and the I and Q clock routes are the same length. No planted layout slip of a macro other than iq_q_far_clock is caught by a simulated row (datasheet section 10). The area is each configuration's CELL.area_um2. The drawn blocks and macros are shown below, each device or leaf outlined in the colour of its group (drawn by `make plots` through layout/plot_layout.py).
 
 ![Drawn core](doc/crosh_core_layout.png)
 
@@ -143,16 +143,16 @@ The power model (crosh/power.py) takes the awake current from the power bench, t
 
 ## 3. Setup
 
-The project needs ngspice, the SKY130 kit under $PDK_ROOT (sky130A, with libs.tech/combined), Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk, Magic for the kit's device generators, netgen and KLayout for the layout checks, and the sign-off command `signoff`. Two commands cover normal use.
+The project needs ngspice, the SKY130 kit under $PDK_ROOT (sky130A, with libs.tech/combined), Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk, Magic for the kit's device generators, netgen and KLayout for the layout checks, xschem for the symbols' test, OpenROAD with the stock flow's sky130hd platform under $FLOW_HOME for `make integrate`, the `patch` command for the tests' planted copies, and the sign-off command `signoff`. Two commands cover normal use.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the sine bench and the pair's sine bench at tt and prints SFDR. |
-| `make check` | Builds the six layouts, the extracted netlists and the LEF views, runs the tests, the sizing and budget scripts, and `signoff run` on each configuration in signoff/, then prints the run time of each bench. It fails on SIGNOFF FAIL or ERROR. |
+| `make check` | Builds the six layouts, the extracted netlists and the LEF views, runs the tests and `make integrate`, the sizing and budget scripts, and `signoff run` on each configuration in signoff/, then prints the run time of each bench. It fails on SIGNOFF FAIL or ERROR. |
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason, which is the state of this release.
 
-Other targets are `make curves` (the model's curves of section 2.1, from model bench runs at tt and ff), `make plots` (the spectrum, step response and noise density at tt from the last `signoff run`, and the layout plots), `make crossings`, `make switch-record` and `make offset300` (the records of section 2.2, outside CI), `make sleep-sine128` (the 128-point sleep sine of section 2.5, outside CI), `make power-curve` (the power model's bench at tt and doc/power_sample_rate.png), `make layout` (writes the six GDS files under build/gds/, which needs Magic and gdstk), `make extracted` (Magic's extraction of every block and macro, the signed-off netlists of the switch and the macros with the kit's p-well junction added, and each macro's wiring figures in build/extracted/crosh_th.wiring and crosh_iq.wiring), `make views` (the macros' LEF abstracts, section 4.1), `make tables` (regenerates the gm/ID and switch tables in crosh/sizing/tables), `make sizing` (prints the operating points that the tables predict) and `make budget` (prints the error budget at tt and ss_hot).
+Other targets are `make curves` (the model's curves of section 2.1, from model bench runs at tt and ff), `make plots` (the spectrum, step response and noise density at tt from the last `signoff run`, and the layout plots), `make crossings`, `make switch-record` and `make offset300` (the records of section 2.2, outside CI), `make sleep-sine128` (the 128-point sleep sine of section 2.5, outside CI), `make power-curve` (the power model's bench at tt and doc/power_sample_rate.png), `make layout` (writes the six GDS files under build/gds/, which needs Magic and gdstk), `make extracted` (Magic's extraction of every block and macro, the signed-off netlists of the switch and the macros with the kit's p-well junction added, and each macro's wiring figures in build/extracted/crosh_th.wiring and crosh_iq.wiring), `make views` (the macros' LEF abstracts, section 4.1), `make integrate` (both macros placed, powered and routed by the stock flow, section 4.1), `make tables` (regenerates the gm/ID and switch tables in crosh/sizing/tables), `make sizing` (prints the operating points that the tables predict) and `make budget` (prints the error budget at tt and ss_hot).
 
 ## 4. Ports
 
@@ -172,28 +172,33 @@ The pair crosh_iq has one input and one output pair a channel (vinp_i, vinn_i, v
 
 ### 4.1 Views
 
-An integrator places either macro from three views. The GDS and the LEF are built from the sources by make into build/ and are not committed. The table below names them.
+An integrator places either macro from the views in the table below. The GDS and the LEF are built from the sources by make into build/ and are not committed.
 
 | View | File | Made by |
 |---|---|---|
 | GDS | build/gds/crosh_th.gds, build/gds/crosh_iq.gds | `make layout`, the macro's script in layout/ |
 | LEF abstract | build/lef/crosh_th.lef, build/lef/crosh_iq.lef | `make views`, Magic through layout/views.tcl |
 | Verilog stub | verilog/crosh_th.v, verilog/crosh_iq.v | written by hand |
+| xschem symbol | xschem/crosh_th.sym, xschem/crosh_iq.sym | written by hand |
+| SPICE | spice/crosh_th.spice, spice/crosh_iq.spice and the four leaves | written by hand |
 
-The LEF is CLASS BLOCK, with every pin on metal 3 (signals) or metal 4 (vdd, vss) at the outline, in the schematic's port order with its direction and use, and every other shape as obstruction. The Verilog stubs hold the same ports in the same order, with vdd and vss under USE_POWER_PINS, and no behaviour. The pins' edges and positions are tabled in datasheet section 7.2.
+The LEF is CLASS BLOCK. Each signal pin is on metal 3 at the outline. Each side of the two metal 4 rings is a pin, the outer ring vdd and the inner ring vss, so that any metal 5 strap of a chip's grid that crosses the macro lands on both. Metal 1 to metal 3 are obstructed over the whole macro and metal 4 inside the inner ring. Metal 5 is obstructed only over the hold lines, which are the macro's only metal 5 shapes, and the hold array below them. Pins are listed in the schematic's port order with their direction and use. The Verilog stubs hold the same ports in the same order, with vdd and vss under USE_POWER_PINS, and no behaviour. The xschem symbols carry the pins in the same order and call the subcircuit by name, and xschem/crosh_th_tb.sch is a testbench schematic around crosh_th. The pins' edges and positions are tabled in datasheet section 7.2.
+
+`make integrate` places each macro with the stock OpenROAD flow's sky130hd platform in a die of its own, at R0 and mirrored (MY), joins vdd and vss to the platform's VDD and VSS with two global connections, builds the platform's power grid with its own pdn.tcl unmodified and routes the signal pins to die-edge pins with the stock global and detailed router. It fails unless both supply pins join the grid with via4 cuts on each, the grid check and the router report no error, and every signal net is routed. Its figures are given in datasheet section 7.4.
 
 ## 5. Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | The four leaf cells, the single channel crosh_th and the pair crosh_iq |
-| layout/ | One layout script a block or macro, their shared module (drawing.py), the device generator script, the extraction steps (junctions.py for the p-well junction, bodies.py for the pair's trunk capacitance), the wiring report (wiring.py), the LEF writer (views.tcl) and the layout plot |
+| layout/ | One layout script a block or macro, their shared module (drawing.py), the device generator script, the extraction steps (junctions.py for the p-well junction, bodies.py for the pair's trunk capacitance), the wiring report (wiring.py), the LEF writer (views.tcl), the stock-flow placement script (integrate.tcl) and the layout plot |
 | verilog/ | The macros' Verilog stubs |
+| xschem/ | The macros' xschem symbols and crosh_th's testbench schematic |
 | benches/ | Whole-circuit benches (sine, step, noise, droop, offset, power), block benches (clock, switch, pedestal, powerdown), the pair's benches (iq_sine, iq_skew, iq_match, iq_power, iq_powerdown), the sleep benches (sleep_wake, iq_sleep_wake, sleep_sine, sleep_power, sleep_current, and iq_sleep_current and sleep_sine128, which the power model and the 128-point target run) and the drawn blocks' own benches (core, bootsw_ron, bias_tail, clkgen_gap) |
 | crosh/ | FFT (spectrum.py), error budget (budget.py), error model (model.py), power model against sample rate (power.py), the pair's image rejection and mismatch figures (iq.py), plots (plots.py), corner runner (kit.py), sizing scripts and tables (sizing/) |
 | signoff/ | The configuration of the whole circuit, one of each drawn block and macro, the copy of the locked limits and the pending list |
 | crossings/ | The configurations of the crossings, of the switch record and of the 128-point sleep sine, run outside CI, and the record's table printer |
-| tests/ | Tests of the FFT, the budget, the model, the power model, the image rejection, the plot readers, the extraction steps and the wiring report, test inputs in tests/cases, planted faults in tests/faults |
+| tests/ | Tests of the FFT, the budget, the model, the power model, the image rejection, the plot readers, the extraction steps, the wiring report, the xschem symbols and testbench, and the stock-flow placement script, test inputs and planted test copies in tests/cases, planted faults in tests/faults |
 | doc/ | Datasheet, design review, crossings and offset records, notes on design failures, plots |
 
 ## 6. Open items
