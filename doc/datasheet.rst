@@ -1415,6 +1415,14 @@ same at R0 and MY.
      - 0
      - 0
 
+The rings and straps were redrawn for this placement. In the clean-clone CI
+run of commit 2a43d2f, crosh_th's and crosh_iq's own configurations ended
+SIGNOFF PASS (DRC, LVS, the lef check and their rows), and
+signoff/crosh.toml met 32 of its 33 rows, every one but the gate lead, and
+caught all five of its faults. Run alone on the same tree, ``make integrate``
+took 4.6 s and the xschem and integration tests 9.7 s, against 1,185 s for
+the whole of make check in that run.
+
 8. I/Q pair
 ===========
 
