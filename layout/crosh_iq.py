@@ -113,13 +113,11 @@ def channel(macro, sign, suffix, core_x, core_y, right, top_y, rings):
         band = sign * (core_y + HOLD_Y[side])
         hold_x = core.port(f"hold{side}")[1]
         end = far - 1.0 if side == "p" else far
-        macro.wire(2, x, y, jog_x, y)
+        macro.wire(2, x, y, jog_x, y, keep_out=True)
         macro.via(jog_x, y, 2, 3)
-        macro.wire(3, jog_x, y, jog_x, band, width=LINE)
-        macro.wire(3, jog_x, band, end, band, width=LINE)
+        macro.wire(3, jog_x, y, jog_x, band, width=LINE, keep_out=True)
+        macro.wire(3, jog_x, band, end, band, width=LINE, keep_out=True)
         macro.via(hold_x, band, 3, 4)
-        for segment in ((x, y, jog_x, y), (jog_x, y, jog_x, band), (jog_x, band, end, band)):
-            macro.keep_out(*segment)
     macro.hold_array(core)
 
     # trunk segments: junction to the n switch, then on to the p switch

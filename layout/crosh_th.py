@@ -125,15 +125,12 @@ def main(argv=None):
         _, x, y = switch.port("vout")
         _, core_x, _ = core.port(net)
         drop_x = x + HOLD_OUT if x > 0 else x - HOLD_OUT
-        top.wire(2, x, y, drop_x, y)
+        top.wire(2, x, y, drop_x, y, keep_out=True)
         top.via(drop_x, y, 2, 4)
-        top.wire(4, drop_x, y, drop_x, hold_y)
-        top.wire(4, drop_x, hold_y, core_x, hold_y)
-        top.wire(4, core_x, hold_y, core_x, core_top - 2.8)
+        top.wire(4, drop_x, y, drop_x, hold_y, keep_out=True)
+        top.wire(4, drop_x, hold_y, core_x, hold_y, keep_out=True)
+        top.wire(4, core_x, hold_y, core_x, core_top - 2.8, keep_out=True)
         top.text(net, 4, (drop_x + core_x) / 2, hold_y)
-        for segment in ((x, y, drop_x, y), (drop_x, y, drop_x, hold_y), (drop_x, hold_y, core_x, hold_y),
-                        (core_x, hold_y, core_x, core_top - 2.8)):
-            top.keep_out(*segment)
     top.hold_array(core)
 
     # ------------------------------------------------------------------------------

@@ -252,6 +252,12 @@ class Macro(Layout):
                 self.library.add(cell)
             self.cells[leaf] = next(cell for cell in source.top_level() if cell.name == leaf)
 
+    def wire(self, level, x0, y0, x1, y1, width=None, keep_out=False):
+        """A wire, and with keep_out the metal 5 keep-out over it."""
+        super().wire(level, x0, y0, x1, y1, width)
+        if keep_out:
+            self.keep_out(x0, y0, x1, y1)
+
     def supply_ring(self, net, box, width):
         """Metal 4 ring inside a box, each side a pin of net, so that a grid strap that crosses it can land."""
         x0, y0, x1, y1 = box
