@@ -1327,7 +1327,8 @@ xschem/crosh_th_tb.sch places crosh_th with a +0.1 V differential input at
 0.9 V common mode, 1 uA into ibias, the 1 MHz clock through 100 ohm and
 150 fF on each output. tests/test_xschem.py netlists it with xschem in batch
 mode, compares the instance's nets with the .subckt port list name by name,
-and runs the netlist in ngspice at tt. The held output read 88.0 mV 400 ns
+and runs the netlist in ngspice at tt with crosh_th and its leaves from their
+schematics. On the tree of commit d9de188 the held output read 88.0 mV 400 ns
 after the first hold edge (gain 0.880, held within 0.05 of 0.88), and copies
 of the symbol with vinp and vinn swapped, or with pd and sleep swapped, fail
 the port check.
@@ -1386,8 +1387,8 @@ that land on each pin's metal 4, routes every signal pin to its die pin with
 the stock global and detailed router, and exits 1 on a failed step or on any
 figure out of place. A copy of the script without the two connections prints
 0 of 2 supply pins joined and fails (tests/test_integrate.py). The figures of
-``make integrate`` on the tree of commit 38d4449 are given below, and are the
-same at R0 and MY.
+``make integrate`` on the tree of commit 38d4449, read from the LEF abstracts
+of the drawn macros, are given below, and are the same at R0 and MY.
 
 .. list-table::
    :header-rows: 1
