@@ -79,8 +79,8 @@ The ports of crosh_th are given below.
        by design, for a 150 fF ADC load each
    * - clk
      - input
-     - Sampling clock, 1 MHz. High is track, and the falling edge is the hold
-       edge.
+     - Sampling clock, 1 MHz, 50 % duty. High is track, and the falling edge
+       is the hold edge.
    * - pd
      - input
      - Power-down, active high (section 6)
@@ -126,7 +126,7 @@ The specification's operating conditions are given below.
      - 500 ohm per side
      -
    * - Clock
-     - 1 MHz, 200 ps edges
+     - 1 MHz, 200 ps edges, 50 % duty cycle (500 ns of track)
      - Falling edge holds
    * - Load
      - 150 fF per output
@@ -134,6 +134,9 @@ The specification's operating conditions are given below.
    * - Bias current into ibias
      - 1 uA
      - Counted in the power row
+
+Every row is run at 50 % duty. A shorter track phase leaves the buffer less
+time to settle from a step before the hold edge.
 
 The rows of section 4 are held at the four locked corners of the
 specification, which are listed below. The core's own sign-off uses tt,
@@ -1906,6 +1909,17 @@ below with T_wake changed, run once each), so T_wake is 600 ns.
    * - Awake window at 250 kS/s
      - 1.1 us of 4 us
      - T_wake + 400 ns + 100 ns for the read
+   * - sleep from power-up, while pd is high and until the bias has settled
+     - low
+     - the wake benches give six awake cycles before sleep first rises
+
+sleep must be low from power-up and while pd is high, and must stay low until
+the bias has settled before sleep first rises. ng is taken off nbias while
+sleep is high, so if sleep is high through power-up or while pd is high, ng
+keeps the voltage near 0 V that it had then and the tail gates keep no bias.
+At the next wake they take their charge from nbias, which only the 1 uA
+reference refills, and the first sample after the wake can miss the wake
+rows' 1 mV (design review QR-1).
 
 A sleep edge in hold before the read spoils that sample, because the outputs
 move toward vdd at once (149 to 166 mV off in the sleep wake bench, whose
@@ -2173,7 +2187,8 @@ The following was not verified, for the reasons given.
 * pd and sleep high together were simulated once, at tt, by a copy of the
   power-down bench with sleep held high (tree of commit 7339046): the supply
   current with pd high read 0.020 uA and the ibias margin 785.3 mV, as with
-  sleep low. A sleep edge while pd is high was not simulated.
+  sleep low. sleep high at power-up or while pd is high spoils the first
+  sample after the next wake (section 9.2), and no row holds that case.
 * The sleep benches sleep for 3 us (2.9 us in the 250 kS/s benches). A 15 us
   sleep was run once at ss_hot on crosh_th (section 9.3), and not on the
   pair.

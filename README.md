@@ -125,7 +125,7 @@ The pair's image rejection, IRR = 10 log[(1 + 2 g cos phi + g^2) / (1 - 2 g cos 
 
 ### 2.5 Sleep
 
-sleep high turns each core's tails off between the ADC's reads, with the bias block and the clock generator running, so that the power follows the sample rate. A foot switch under each R_T opens, and an nfet_01v8_lvt switch takes the 28 tail gates off nbias before the feet open and puts them back after they close, so the gates keep their charge while asleep and the wake takes none from nbias (design review TR-1). A static-gate sequencer in the core orders the two. sleep must fall at least T_wake = 600 ns before the hold edge and may rise 400 ns after it, once the ADC has read (datasheet section 9). The sleep rows of signoff/crosh.toml, from the same sign-off run on the drawn macros, are given below.
+sleep high turns each core's tails off between the ADC's reads, with the bias block and the clock generator running, so that the power follows the sample rate. A foot switch under each R_T opens, and an nfet_01v8_lvt switch takes the 28 tail gates off nbias before the feet open and puts them back after they close, so the gates keep their charge while asleep and the wake takes none from nbias (design review TR-1). A static-gate sequencer in the core orders the two. sleep must fall at least T_wake = 600 ns before the hold edge and may rise 400 ns after it, once the ADC has read (datasheet section 9). sleep must be low from power-up and while pd is high, and must stay low until the bias has settled (the wake benches give it six awake cycles) before it first rises. If sleep is high through power-up or while pd is high, the tail gates keep no bias, and the first sample after the next wake can miss the wake rows' 1 mV. The sleep rows of signoff/crosh.toml, from the same sign-off run on the drawn macros, are given below.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
@@ -162,7 +162,7 @@ The top cell crosh_th has the following ports.
 |---|---|---|
 | vinp, vinn | input | 0.9 V common mode, 0.4 Vpp differential full scale, driven through 500 ohm per side |
 | voutp, voutn | output | Held value, gain near 0.88, common mode near vdd - 0.4 V, 150 fF ADC load each |
-| clk | input | 1 MHz. High is track, and the falling edge is the hold edge. |
+| clk | input | 1 MHz, 50 % duty. High is track, and the falling edge is the hold edge. |
 | pd | input | High powers down: switches open, tails off, outputs pulled to vdd |
 | sleep | input | High turns the buffer's tails off between reads, with the bias and the clock running, so that power follows the sample rate (section 2.5). It must fall at least T_wake = 600 ns before the hold edge and may rise 400 ns after it, once the ADC has read. |
 | ibias | input | 1 uA into the pin from the bench. The pin stays at the diode's voltage in power-down. |
@@ -182,7 +182,7 @@ An integrator places either macro from the views in the table below. The GDS and
 | xschem symbol | xschem/crosh_th.sym, xschem/crosh_iq.sym | written by hand |
 | SPICE | spice/crosh_th.spice, spice/crosh_iq.spice and the four leaves | written by hand |
 
-The LEF is CLASS BLOCK. Each signal pin is on metal 3 at the outline. Each side of the two metal 4 rings is a pin, the outer ring vdd and the inner ring vss, so that any metal 5 strap of a chip's grid that crosses the macro lands on both. Metal 1 to metal 3 are obstructed over the whole macro and metal 4 inside the inner ring. Metal 5 is obstructed only over the hold lines, which are the macro's only metal 5 shapes, and the hold array below them. Pins are listed in the schematic's port order with their direction and use. The Verilog stubs hold the same ports in the same order, with vdd and vss under USE_POWER_PINS, and no behaviour. The xschem symbols carry the pins in the same order and call the subcircuit by name, and xschem/crosh_th_tb.sch is a testbench schematic around crosh_th. The pins' edges and positions are tabled in datasheet section 7.2.
+The LEF is CLASS BLOCK. Each signal pin is on metal 3 at the outline. Each side of the two metal 4 rings is a pin, the outer ring vss and the inner ring vdd, so that any metal 5 strap of a chip's grid that crosses the macro lands on both. Metal 1 to metal 3 are obstructed over the whole macro and metal 4 inside the inner ring. Metal 5 is obstructed only over the hold lines, which are the macro's only metal 5 shapes, and the hold array below them. Pins are listed in the schematic's port order with their direction and use. The Verilog stubs hold the same ports in the same order, with vdd and vss under USE_POWER_PINS, and no behaviour. The xschem symbols carry the pins in the same order and call the subcircuit by name, and xschem/crosh_th_tb.sch is a testbench schematic around crosh_th. The pins' edges and positions are tabled in datasheet section 7.2.
 
 `make integrate` places each macro with the stock OpenROAD flow's sky130hd platform in a die of its own, at R0 and mirrored (MY), joins vdd and vss to the platform's VDD and VSS with two global connections, builds the platform's power grid with its own pdn.tcl unmodified and routes the signal pins to die-edge pins with the stock global and detailed router. It fails unless both supply pins join the grid with via4 cuts on each, the grid check and the router report no error, and every signal net is routed. Its figures are given in datasheet section 7.4.
 
