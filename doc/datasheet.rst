@@ -1913,13 +1913,11 @@ below with T_wake changed, run once each), so T_wake is 600 ns.
      - low
      - the wake benches give six awake cycles before sleep first rises
 
-sleep must be low from power-up and while pd is high, and must stay low until
-the bias has settled before sleep first rises. ng is taken off nbias while
-sleep is high, so if sleep is high through power-up or while pd is high, ng
-keeps the voltage near 0 V that it had then and the tail gates keep no bias.
-At the next wake they take their charge from nbias, which only the 1 uA
-reference refills, and the first sample after the wake can miss the wake
-rows' 1 mV (design review QR-1).
+ng is taken off nbias while sleep is high. If sleep is high through power-up
+or while pd is high, ng keeps the voltage near 0 V that it had then, so the
+tail gates keep no bias. At the next wake they take their charge from nbias,
+which only the 1 uA reference refills, and the first sample after the wake
+can miss the wake rows' 1 mV (design review QR-1).
 
 A sleep edge in hold before the read spoils that sample, because the outputs
 move toward vdd at once (149 to 166 mV off in the sleep wake bench, whose
